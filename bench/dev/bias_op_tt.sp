@@ -1,0 +1,6 @@
+bias operating point, tt 27 C 1.8 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 27
+.param vsup=1.8
+.include bias_op_cell.sp
+.end

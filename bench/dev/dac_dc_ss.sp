@@ -1,0 +1,6 @@
+dac static currents, ss -40 C 1.62 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.temp -40
+.param vsup=1.62
+.include dac_dc_cell.sp
+.end

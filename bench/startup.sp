@@ -1,0 +1,125 @@
+* bias start-up from 0 V: fast and slow supply ramps against an independent reference
+
+.include netlist/bias.spice
+
+.subckt startup_load pin
+vmeter pin diode 0
+XM diode diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends startup_load
+
+* full bias, 1 us ramp
+vfast vdd_fast 0 pwl(0 0 1u {vdd})
+Xfast vdd_fast 0 f_icg_in f_icg_r1 f_icg_r2 f_ibg_r1 f_ibg_r2 f_ibg_d1 f_ibg_d2 f_ibg_d3 f_ibg_d4 f_ibg_cmp bias
+Xfast_icg f_icg_in startup_load
+Xfast_ibg f_ibg_d1 startup_load
+Xfast_l2 f_icg_r1 startup_load
+Xfast_l3 f_icg_r2 startup_load
+Xfast_l4 f_ibg_r1 startup_load
+Xfast_l5 f_ibg_r2 startup_load
+Xfast_l6 f_ibg_d2 startup_load
+Xfast_l7 f_ibg_d3 startup_load
+Xfast_l8 f_ibg_d4 startup_load
+Xfast_l9 f_ibg_cmp startup_load
+
+* full bias, 10 us ramp
+vslow vdd_slow 0 pwl(0 0 10u {vdd})
+Xslow vdd_slow 0 s_icg_in s_icg_r1 s_icg_r2 s_ibg_r1 s_ibg_r2 s_ibg_d1 s_ibg_d2 s_ibg_d3 s_ibg_d4 s_ibg_cmp bias
+Xslow_icg s_icg_in startup_load
+Xslow_ibg s_ibg_d1 startup_load
+Xslow_l2 s_icg_r1 startup_load
+Xslow_l3 s_icg_r2 startup_load
+Xslow_l4 s_ibg_r1 startup_load
+Xslow_l5 s_ibg_r2 startup_load
+Xslow_l6 s_ibg_d2 startup_load
+Xslow_l7 s_ibg_d3 startup_load
+Xslow_l8 s_ibg_d4 startup_load
+Xslow_l9 s_ibg_cmp startup_load
+
+* reference: start-up legs cut, steady supply, nodeset on the running state
+vref vdd_ref 0 {vdd}
+Xref_core vdd_ref 0 r_vpg r_vpc r_vng bias_core
+Xref_bg vdd_ref 0 r_vpc r_vng r_vpb r_vpb r_va bias_bandgap
+Xref_leg_cg vdd_ref 0 r_vpg r_vpc r_icg bias_leg
+Xref_leg_bg vdd_ref 0 r_vpb r_vpc r_ibg bias_leg
+Xref_icg r_icg startup_load
+Xref_ibg r_ibg startup_load
+.nodeset v(r_vpg)={vdd-0.76} v(r_vpc)={vdd-1.06} v(r_vng)=0.73 v(r_vpb)={vdd-0.76} v(r_va)=0.70 v(xref_bg.vb)=0.70
+
+* replicas of R2 and of the core resistor, read at 1 V
+vr2 r2_1 0 1
+XR2a r2_1 r2_2 0 sky130_fd_pr__res_high_po w=1 l=105
+XR2b r2_2 r2_3 0 sky130_fd_pr__res_high_po w=1 l=105
+XR2c r2_3 r2_4 0 sky130_fd_pr__res_high_po w=1 l=105
+XR2d r2_4 r2_5 0 sky130_fd_pr__res_high_po w=1 l=105
+XR2e r2_5 r2_6 0 sky130_fd_pr__res_high_po w=1 l=105
+XR2f r2_6 r2_7 0 sky130_fd_pr__res_high_po w=1 l=105
+XR2g r2_7 0 0 sky130_fd_pr__res_high_po w=1 l=105
+vrs rs 0 1
+XRS rs 0 0 sky130_fd_pr__res_high_po w=1 l=98
+
+.save i(v.xfast_icg.vmeter) i(v.xfast_ibg.vmeter) v(xfast.va)
+.save i(v.xslow_icg.vmeter) i(v.xslow_ibg.vmeter) v(xslow.va)
+.save i(v.xref_icg.vmeter) i(v.xref_ibg.vmeter) v(r_va) i(vr2) i(vrs)
+.save @m.xref_core.xm1.msky130_fd_pr__nfet_01v8[gm]
+
+.control
+set num_threads=1
+
+* reference and its hand checks
+op
+let ref_core_ua = 1e6*i(v.xref_icg.vmeter)
+let ref_ibg_ua = 1e6*i(v.xref_ibg.vmeter)
+let ref_va = v(r_va)
+let ref_vbg = ref_ibg_ua*1e-6*(-1/i(vr2))
+let ref_gmr = @m.xref_core.xm1.msky130_fd_pr__nfet_01v8[gm]*(-1/i(vrs))
+echo "reference_core_ua = $&ref_core_ua"
+echo "reference_ibg_ua = $&ref_ibg_ua"
+echo "reference_vbg_v = $&ref_vbg"
+echo "reference_gm_r = $&ref_gmr"
+* The reference must agree with the hand values: core gm R = 2(1 - 1/sqrt 4) within 30%
+* (moderate inversion reads about 0.86) and Vbg within 1.1 to 1.3 V. A reference that
+* fails zeroes every ratio below.
+let gmr_ok = abs(ref_gmr - 1) lt 0.3
+let vbg_ok = abs(ref_vbg - 1.2) lt 0.1
+let reference_ok = gmr_ok * vbg_ok
+echo "reference_ok = $&reference_ok"
+set k_ok = "$&reference_ok"
+let k_core = ref_core_ua*1e-6
+let k_ibg = ref_ibg_ua*1e-6
+set k_core = "$&k_core"
+set k_ibg = "$&k_ibg"
+set k_va = "$&ref_va"
+
+tran 5n 40u 0 20n
+
+* Vbg is the band-gap branch current times R2, so the ibg lines stand for it; va is the
+* node the band-gap amplifier regulates. Settling is counted from the start of the ramp.
+foreach ramp fast slow
+  let core = i(v.x{$ramp}_icg.vmeter)/$k_core - 1
+  let bgi = i(v.x{$ramp}_ibg.vmeter)/$k_ibg - 1
+  let bgv = v(x{$ramp}.va)/$k_va - 1
+  let core_err = abs(core)
+  let ibg_err = abs(bgi)
+  let va_err = abs(bgv)
+  meas tran t_core when core_err=0.02 cross=last
+  meas tran t_ibg when ibg_err=0.02 cross=last
+  meas tran t_va when va_err=0.02 cross=last
+  meas tran f_core find core at=39.9u
+  meas tran f_ibg find bgi at=39.9u
+  meas tran f_va find bgv at=39.9u
+  let settle = t_core*1e6
+  echo "settle_us = $&settle"
+  let settle = t_ibg*1e6
+  echo "settle_us = $&settle"
+  let settle = t_va*1e6
+  echo "settle_us = $&settle"
+  let ratio = (f_core + 1)*$k_ok
+  echo "ratio = $&ratio"
+  let ratio = (f_ibg + 1)*$k_ok
+  echo "ratio = $&ratio"
+  let ratio = (f_va + 1)*$k_ok
+  echo "ratio = $&ratio"
+  unlet core bgi bgv core_err ibg_err va_err t_core t_ibg t_va f_core f_ibg f_va settle ratio
+end
+.endc
+.end

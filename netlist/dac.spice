@@ -1,0 +1,72 @@
+* dac: cascoded current-steering cell, I_cell set by iout
+.subckt dac vdd vss iref bit bitb outp outn iout=36u
+
+* unit counts
+* Every current is a whole number of identical units, so the ratios hold
+* across corners. The 5 uA reference is split into nref units of iunit, the
+* sink takes ntail of them, and the pmos side copies one unit.
+.param iunit = {iout >= 5u ? 1u : (iout >= 1u ? iout/2 : iout)}
+.param nref = {floor(5u/iunit + 0.5)}
+.param ntail = {floor(iout/iunit + 0.5)}
+.param npref = {ntail >= 2 ? 1 : 2}
+.param nphalf = {ntail >= 2 ? floor(ntail/2 + 0.5) : 1}
+.param wn = {max(0.42, iunit/0.5u)}
+.param wp = {max(0.42, iunit/npref/0.3u)}
+.param wsw = {max(0.42, iout/10u)}
+.param wcf = {iout >= 5u ? 40 : 20}
+
+* reference, self-cascoded nmos diode
+XMR1 nr iref vss vss sky130_fd_pr__nfet_01v8 w={wn} l=4 nf=1 mult={nref} m={nref} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* 0.5 uA/um or less at L=4, gm/ID 13 to 20: build/gmid/nfet_01v8.csv
+XMR2 iref iref nr vss sky130_fd_pr__nfet_01v8 w={wn} l=1 nf=1 mult={nref} m={nref} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* 4x the W/L of MR1, holds MR1 near 0.1 V drain: build/gmid/nfet_01v8.csv
+
+* gate line filter
+* The sink and pmos gates hang on an RC line, so the noise of the reference
+* diode and of the bias leg, 10 pA/rtHz at the 36 uA cell's output through the
+* 7.2x mirror, stops short of 2.5 MHz. The line wakes slowly, 18 us to 1 % at
+* ss and -40 C in the 36 uA cell.
+XRF iref gate vss sky130_fd_pr__res_high_po w=0.35 l=538
+* about 500 k, carries no dc current, so no drop and no 1/f
+XCF gate vss sky130_fd_pr__cap_mim_m3_1 w={wcf} l={wcf}
+* 3.2 pF in cells of 5 uA and up, pole below 100 kHz with the sink gates; 0.8 pF in the small cells, whose sinks barely see the gate
+
+* steered sink
+XMT1 nt gate vss vss sky130_fd_pr__nfet_01v8 w={wn} l=4 nf=1 mult={ntail} m={ntail} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* units of MR1
+XMT2 cs gate nt vss sky130_fd_pr__nfet_01v8 w={wn} l=1 nf=1 mult={ntail} m={ntail} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* units of MR2
+XMSN outn bit cs vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+* triode switch, small for low feedthrough: build/gmid/nfet_01v8.csv
+XMSP outp bitb cs vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+* matches MSN
+
+* dummy pair
+* A currentless copy of the switch pair driven the other way round. Each
+* output then sees one gate rising and one falling. Without it the switch
+* charge of the smallest cell is 14 % of the 3.5 fC it delivers a clock.
+XMDN outn bitb csd vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+* matches MSN
+XMDP outp bit csd vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
+* matches MSN
+
+* pmos reference leg, one unit
+XML1 nl gate vss vss sky130_fd_pr__nfet_01v8 w={wn} l=4 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* unit of MR1
+XML2 pg gate nl vss sky130_fd_pr__nfet_01v8 w={wn} l=1 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* unit of MR2
+XMP1 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=4 nf=1 mult={npref} m={npref} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* 0.3 uA/um or less at L=4, gm/ID 8 to 14, lvt for headroom: build/gmid/pfet_01v8_lvt.csv
+XMP2 pg pg pr vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=1 nf=1 mult={npref} m={npref} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* 4x the W/L of MP1, self-cascode
+
+* half-cell sources
+XMPP1 pp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=4 nf=1 mult={nphalf} m={nphalf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* units of MP1
+XMPP2 outp pg pp vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=1 nf=1 mult={nphalf} m={nphalf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* units of MP2
+XMPN1 pn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=4 nf=1 mult={nphalf} m={nphalf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* units of MP1
+XMPN2 outn pg pn vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=1 nf=1 mult={nphalf} m={nphalf} ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* units of MP2
+.ends dac

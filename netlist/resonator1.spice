@@ -1,0 +1,159 @@
+* resonator1: a1/b1 gm-C resonator
+
+* trim unit, p and n joined through the switch while t is high
+.subckt resonator1_unit p n t vss side=10 wsw=1
+XCp p x sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ side from the instance
+XCn n y sky130_fd_pr__cap_mim_m3_1 w={side} l={side} $ side from the instance
+XMs x t y vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)} $ minimum l for low Ron, width from the instance
+* The pull-down holds the midpoint at vss while the unit is on, so the switch keeps its full gate drive.
+* Off, its leakage keeps x and y from floating.
+XMpd x t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, DC only
+.ends resonator1_unit
+
+.subckt resonator1 vdd vss icg ibg trim0 trim1 trim2 trim3 trim4 a1p a1n b1p b1n
+* a1 and b1 common modes sit at V(icg), 0.8 V typical
+
+* bias pins
+* The icg diode carries icg less half of ibg. The pairs run at twice the core's density and
+* lose gm/ID as they warm, so they need a current that rises faster than icg alone.
+XMicg icg icg vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=4 nf=1 ad=0.360 as=0.360 pd=3.06 ps=3.06 $ 2.5 uA at 2.04 uA/um, vgs 0.8, l=4: build/gmid/nfet_01v8.csv
+XMsub icg ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.060 as=4.060 pd=28.58 ps=28.58 $ half of Mibg, 2.5 uA off the icg pin, weak inversion like Mibg: nfet_01v8.csv
+XMibg ibg ibg vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ weak inversion, 0.18 uA/um, gm/ID 18.7: nfet_01v8.csv
+
+* cascode gate
+* vcn sits near 1.15 V so the pair drains stay above 0.33 V. With the drains near 0.2 V the
+* pairs ran in triode, where gm follows mobility and not the current.
+XMbsink pbias ibg vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ copy of ibg, 5 uA
+XMbdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.44 uA/um at vsg 0.8, l=2: pfet_01v8_lvt.csv
+XMbsource vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as Mbdiode, 5 uA
+XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 pd=1.76 ps=1.76 $ vgs 1.1 at 8.5 uA/um, l=4: nfet_01v8.csv
+
+* b1 to a1, class AB
+* Each device idles at 36 uA and reaches about 145 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 300 uS at gm/ID 6.5, 2.04 uA/um: nfet_01v8.csv
+XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 300 uS at gm/ID 6.5, 2.04 uA/um: nfet_01v8.csv
+* The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
+XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ one quarter of Mabp
+XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ one quarter of Mabn
+
+* a1 loads
+XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half a load, 20 uA at 1.44 uA/um: pfet_01v8_lvt.csv
+XMlap a1p pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
+XMlan a1n pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
+XMfixa pga ibg vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 10 uA, balances Minja
+
+* a1 common-mode loop
+XMcap pcma a1p cma1p vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 1.25 uA at 0.6 uA/um, gm/ID 18.7, l=1: nfet_01v8.csv
+XMcrp vdd icg cma1p vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches Mcap
+XMcan pcma a1n cma1n vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches Mcap
+XMcrn vdd icg cma1n vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches Mcap
+XMtap cma1p ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.5 uA tail, half of Mibg
+XMtan cma1n ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.5 uA tail, half of Mibg
+XMcma pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=2 nf=1 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ 2.5 uA at 1.44 uA/um: pfet_01v8_lvt.csv
+XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ four times Mcma, +/-20 uA of load range
+
+* a1 to b1
+XMbap xbn a1p vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 47 uS at gm/ID 7, 3.7 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
+XMban xbp a1n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 47 uS at gm/ID 7, 3.7 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
+XMbcp b1n vcn xbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, weak inversion at 6 uA
+XMbcn b1p vcn xbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, weak inversion at 6 uA
+XMbarp xbr a1p vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=2 nf=1 ad=0.241 as=0.241 pd=2.24 ps=2.24 $ half of Mbap
+XMbarn xbr a1n vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=2 nf=1 ad=0.241 as=0.241 pd=2.24 ps=2.24 $ half of Mban
+XMbcr pgb vcn xbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as Mbcp, so replica and pair see one drain voltage
+
+* b1 loads
+XMldb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as a load, 0.7 uA/um at l=4: pfet_01v8_lvt.csv
+XMlbp b1p pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
+XMlbn b1n pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
+XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 nf=1 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 4 uA, balances Minjb
+
+* b1 common-mode loop
+XMcbp pcmb b1p cmb1p vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.5 uA at 0.6 uA/um, gm/ID 18.7: nfet_01v8.csv
+XMcrbp vdd icg cmb1p vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
+XMcbn pcmb b1n cmb1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
+XMcrbn vdd icg cmb1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
+XMtbp cmb1p ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
+XMtbn cmb1n ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
+XMcmb pcmb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.44 l=4 nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ 1 uA at 0.7 uA/um: pfet_01v8_lvt.csv
+XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.76 l=4 nf=1 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ four times Mcmb, +/-4 uA of load range
+
+* trim decoder
+Xdec vdd vss trim0 trim1 trim2 trim3 trim4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_decoder
+
+* trim ladders
+* Unit k adds 1.9% of the total at code k-1, so every code step lowers f0 by 1.9%. Each side also
+* covers the switch junction that the unit removes when on. Switch width is 7 um per pF: at
+* 0.9 kohm um (nfet_01v8, l=0.15, vgs 1.8, simulated) w Ron C/2 stays near 1/1000.
+Xua1_1 a1p a1n t1 vss resonator1_unit side=11.49 wsw=1.88 $ step 1, 268.9 fF
+Xua1_2 a1p a1n t2 vss resonator1_unit side=11.60 wsw=1.92 $ step 2, 274.0 fF
+Xua1_3 a1p a1n t3 vss resonator1_unit side=11.71 wsw=1.95 $ step 3, 279.2 fF
+Xua1_4 a1p a1n t4 vss resonator1_unit side=11.82 wsw=1.99 $ step 4, 284.5 fF
+Xua1_5 a1p a1n t5 vss resonator1_unit side=11.93 wsw=2.03 $ step 5, 289.9 fF
+Xua1_6 a1p a1n t6 vss resonator1_unit side=12.05 wsw=2.07 $ step 6, 295.4 fF
+Xua1_7 a1p a1n t7 vss resonator1_unit side=12.16 wsw=2.11 $ step 7, 301.0 fF
+Xua1_8 a1p a1n t8 vss resonator1_unit side=12.28 wsw=2.15 $ step 8, 306.7 fF
+Xua1_9 a1p a1n t9 vss resonator1_unit side=12.40 wsw=2.19 $ step 9, 312.6 fF
+Xua1_10 a1p a1n t10 vss resonator1_unit side=12.52 wsw=2.23 $ step 10, 318.5 fF
+Xua1_11 a1p a1n t11 vss resonator1_unit side=12.63 wsw=2.27 $ step 11, 324.6 fF
+Xua1_12 a1p a1n t12 vss resonator1_unit side=12.76 wsw=2.32 $ step 12, 330.7 fF
+Xua1_13 a1p a1n t13 vss resonator1_unit side=12.88 wsw=2.36 $ step 13, 337.0 fF
+Xua1_14 a1p a1n t14 vss resonator1_unit side=13.00 wsw=2.40 $ step 14, 343.4 fF
+Xua1_15 a1p a1n t15 vss resonator1_unit side=13.12 wsw=2.45 $ step 15, 349.9 fF
+Xua1_16 a1p a1n t16 vss resonator1_unit side=13.25 wsw=2.50 $ step 16, 356.6 fF
+Xua1_17 a1p a1n t17 vss resonator1_unit side=13.38 wsw=2.54 $ step 17, 363.4 fF
+Xua1_18 a1p a1n t18 vss resonator1_unit side=13.50 wsw=2.59 $ step 18, 370.3 fF
+Xua1_19 a1p a1n t19 vss resonator1_unit side=13.63 wsw=2.64 $ step 19, 377.3 fF
+Xua1_20 a1p a1n t20 vss resonator1_unit side=13.76 wsw=2.69 $ step 20, 384.5 fF
+Xua1_21 a1p a1n t21 vss resonator1_unit side=13.90 wsw=2.74 $ step 21, 391.8 fF
+Xua1_22 a1p a1n t22 vss resonator1_unit side=14.03 wsw=2.79 $ step 22, 399.2 fF
+Xua1_23 a1p a1n t23 vss resonator1_unit side=14.16 wsw=2.85 $ step 23, 406.8 fF
+Xua1_24 a1p a1n t24 vss resonator1_unit side=14.30 wsw=2.90 $ step 24, 414.5 fF
+Xua1_25 a1p a1n t25 vss resonator1_unit side=14.43 wsw=2.96 $ step 25, 422.4 fF
+Xua1_26 a1p a1n t26 vss resonator1_unit side=14.57 wsw=3.01 $ step 26, 430.4 fF
+Xua1_27 a1p a1n t27 vss resonator1_unit side=14.71 wsw=3.07 $ step 27, 438.6 fF
+Xua1_28 a1p a1n t28 vss resonator1_unit side=14.85 wsw=3.13 $ step 28, 447.0 fF
+Xua1_29 a1p a1n t29 vss resonator1_unit side=14.99 wsw=3.19 $ step 29, 455.4 fF
+Xua1_30 a1p a1n t30 vss resonator1_unit side=15.14 wsw=3.25 $ step 30, 464.1 fF
+Xua1_31 a1p a1n t31 vss resonator1_unit side=15.28 wsw=3.31 $ step 31, 472.9 fF
+
+Xub1_1 b1p b1n t1 vss resonator1_unit side=4.51 wsw=0.42 $ step 1, 42.9 fF
+Xub1_2 b1p b1n t2 vss resonator1_unit side=4.56 wsw=0.42 $ step 2, 43.7 fF
+Xub1_3 b1p b1n t3 vss resonator1_unit side=4.60 wsw=0.42 $ step 3, 44.5 fF
+Xub1_4 b1p b1n t4 vss resonator1_unit side=4.64 wsw=0.42 $ step 4, 45.4 fF
+Xub1_5 b1p b1n t5 vss resonator1_unit side=4.69 wsw=0.42 $ step 5, 46.2 fF
+Xub1_6 b1p b1n t6 vss resonator1_unit side=4.73 wsw=0.42 $ step 6, 47.1 fF
+Xub1_7 b1p b1n t7 vss resonator1_unit side=4.78 wsw=0.42 $ step 7, 48.0 fF
+Xub1_8 b1p b1n t8 vss resonator1_unit side=4.83 wsw=0.42 $ step 8, 48.9 fF
+Xub1_9 b1p b1n t9 vss resonator1_unit side=4.87 wsw=0.42 $ step 9, 49.9 fF
+Xub1_10 b1p b1n t10 vss resonator1_unit side=4.92 wsw=0.42 $ step 10, 50.8 fF
+Xub1_11 b1p b1n t11 vss resonator1_unit side=4.97 wsw=0.42 $ step 11, 51.8 fF
+Xub1_12 b1p b1n t12 vss resonator1_unit side=5.01 wsw=0.42 $ step 12, 52.8 fF
+Xub1_13 b1p b1n t13 vss resonator1_unit side=5.06 wsw=0.42 $ step 13, 53.8 fF
+Xub1_14 b1p b1n t14 vss resonator1_unit side=5.11 wsw=0.42 $ step 14, 54.8 fF
+Xub1_15 b1p b1n t15 vss resonator1_unit side=5.16 wsw=0.42 $ step 15, 55.8 fF
+Xub1_16 b1p b1n t16 vss resonator1_unit side=5.21 wsw=0.42 $ step 16, 56.9 fF
+Xub1_17 b1p b1n t17 vss resonator1_unit side=5.26 wsw=0.42 $ step 17, 58.0 fF
+Xub1_18 b1p b1n t18 vss resonator1_unit side=5.31 wsw=0.42 $ step 18, 59.1 fF
+Xub1_19 b1p b1n t19 vss resonator1_unit side=5.36 wsw=0.42 $ step 19, 60.2 fF
+Xub1_20 b1p b1n t20 vss resonator1_unit side=5.41 wsw=0.43 $ step 20, 61.3 fF
+Xub1_21 b1p b1n t21 vss resonator1_unit side=5.47 wsw=0.44 $ step 21, 62.5 fF
+Xub1_22 b1p b1n t22 vss resonator1_unit side=5.52 wsw=0.45 $ step 22, 63.7 fF
+Xub1_23 b1p b1n t23 vss resonator1_unit side=5.57 wsw=0.45 $ step 23, 64.9 fF
+Xub1_24 b1p b1n t24 vss resonator1_unit side=5.63 wsw=0.46 $ step 24, 66.1 fF
+Xub1_25 b1p b1n t25 vss resonator1_unit side=5.68 wsw=0.47 $ step 25, 67.4 fF
+Xub1_26 b1p b1n t26 vss resonator1_unit side=5.74 wsw=0.48 $ step 26, 68.7 fF
+Xub1_27 b1p b1n t27 vss resonator1_unit side=5.79 wsw=0.49 $ step 27, 70.0 fF
+Xub1_28 b1p b1n t28 vss resonator1_unit side=5.85 wsw=0.50 $ step 28, 71.3 fF
+Xub1_29 b1p b1n t29 vss resonator1_unit side=5.90 wsw=0.51 $ step 29, 72.7 fF
+Xub1_30 b1p b1n t30 vss resonator1_unit side=5.96 wsw=0.52 $ step 30, 74.0 fF
+Xub1_31 b1p b1n t31 vss resonator1_unit side=6.02 wsw=0.53 $ step 31, 75.4 fF
+
+* integrating capacitors
+XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=46.79 l=46.79 $ 4.41 pF floating, 14.2 pF per side at code 0 with the grounded pair
+* Grounded shares hold the common mode against the 2f0 square-law current left by the replica lag, and
+* set the common-mode loop crossover at code 0, where the ladder adds no common-mode load.
+XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
+XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
+XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=28.61 l=28.61 $ 1.65 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0
+XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=28.61 l=28.61 $ 1.65 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0
+.ends resonator1

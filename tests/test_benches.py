@@ -1,0 +1,164 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "bench"))
+
+import common  # noqa: E402
+import loop  # noqa: E402
+import modulator  # noqa: E402
+from design import loop_solver  # noqa: E402
+from model import ideal_loop, tone  # noqa: E402
+
+OMEGA0 = 2 * np.pi * 2.5e6
+CAPACITANCE = np.array([19.1e-12, 3.0e-12, 1.5e-12, 1.5e-12])
+SCALE = np.array([0.17, 0.17, 0.10, 0.10])
+
+
+def designed_matrix():
+    matrix = np.zeros((4, 4), dtype=complex)
+    matrix[0, 1] = -OMEGA0 * CAPACITANCE[0]
+    matrix[1, 0] = OMEGA0 * CAPACITANCE[1]
+    matrix[2, 0] = CAPACITANCE[2] * SCALE[2] / (1e-7 * SCALE[0])
+    matrix[2, 3] = -OMEGA0 * CAPACITANCE[2]
+    matrix[3, 2] = OMEGA0 * CAPACITANCE[3]
+    matrix[np.diag_indices(4)] = -1j * OMEGA0 * CAPACITANCE
+    return matrix
+
+
+def designed_loop(delay=0.52):
+    solved = loop_solver.solve(delay)
+    coefficients = np.array([solved[name] for name in loop_solver.NAMES[:4]])
+    cells = coefficients * CAPACITANCE * SCALE / 1e-7
+    return cells, solved["direct"] * SCALE[3]
+
+
+def error_of(matrix, cells, direct, delay=0.52):
+    a, capacitance = loop.ideal_system(matrix)
+    response = loop.pulse_response(a, cells * 1e-7 / capacitance, direct, delay)
+    return loop.pulse_error_pct(response)[0]
+
+
+def test_designed_loop_meets_the_pulse_response():
+    cells, direct = designed_loop()
+    assert error_of(designed_matrix(), cells, direct) < 0.05
+
+
+def test_loss_and_centre_error_are_idealised_away():
+    matrix = designed_matrix()
+    matrix[0, 0] -= 2e-6
+    matrix[0, 1] *= 1.02
+    cells, direct = designed_loop()
+    assert error_of(matrix, cells, direct) < 0.05
+
+
+def test_doubled_dac1_is_seen():
+    cells, direct = designed_loop()
+    cells[0] *= 2
+    assert error_of(designed_matrix(), cells, direct) > 5
+
+
+def test_halved_direct_path_is_seen():
+    cells, direct = designed_loop()
+    assert error_of(designed_matrix(), cells, direct / 2) > 1.5
+
+
+def test_reversed_direct_path_is_seen():
+    cells, direct = designed_loop()
+    assert error_of(designed_matrix(), cells, -direct) > 6
+
+
+def test_missing_delay_is_seen():
+    cells, direct = designed_loop(0.5)
+    assert error_of(designed_matrix(), cells, direct, delay=0.53) > 1
+
+
+def test_whole_loop_sign_swapped_fails():
+    cells, direct = designed_loop()
+    with pytest.raises(common.BenchError, match="wrong sign"):
+        error_of(designed_matrix(), -cells, -direct)
+
+
+def test_garbled_couplings_fail():
+    matrix = designed_matrix()
+    matrix[1, 1] = 0
+    with pytest.raises(common.BenchError):
+        loop.ideal_system(matrix)
+    matrix = designed_matrix()
+    matrix[1, 0] *= -1
+    with pytest.raises(common.BenchError, match="not a resonator"):
+        loop.ideal_system(matrix)
+
+
+def write_tone_run(path, bits, vdd=1.8, supply_ua=400.0, swing=(0.3, 0.2, 0.45, 0.1)):
+    period = 1 / tone.CLOCK_HZ
+    time = np.arange(0, modulator.CLOCK_START_S + (tone.CLOCKS + 1) * period, 0.5e-9)
+    dout = np.zeros_like(time)
+    for n, bit in enumerate(bits):
+        begin = modulator.CLOCK_START_S + n * period + 0.5 * period + 2e-9
+        dout[(time >= begin) & (time < begin + period)] = vdd if bit > 0 else 0.0
+    columns = [dout, np.full_like(time, -supply_ua * 1e-6)]
+    for k, peak in enumerate(swing):
+        wave = peak * np.sin(2 * np.pi * 2.5e6 * time + k)
+        columns += [0.8 + wave / 2, 0.8 - wave / 2]
+    data = np.column_stack([x for column in columns for x in (time, column)])
+    np.savetxt(path, data)
+
+
+def test_modulator_analysis_reads_bits_swing_and_power(tmp_path):
+    bits, _ = ideal_loop.run()
+    path = tmp_path / "tone.txt"
+    write_tone_run(path, bits, supply_ua=400.0, swing=(0.3, 0.2, 0.45, 0.1))
+    found, swing, power_mw, _, _ = modulator.analyse(str(path), 1.8)
+    assert np.array_equal(found, bits)
+    assert swing == pytest.approx(0.45, rel=1e-3)
+    assert power_mw == pytest.approx(0.72, rel=1e-6)
+
+
+def test_modulator_analysis_picks_the_largest_state_in_either_order(tmp_path):
+    bits, _ = ideal_loop.run()
+    for order in ((0.5, 0.1, 0.2, 0.3), (0.1, 0.2, 0.3, 0.5)):
+        path = tmp_path / "tone.txt"
+        write_tone_run(path, bits, swing=order)
+        assert modulator.analyse(str(path), 1.8)[1] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_modulator_analysis_refuses_an_undecided_output(tmp_path):
+    bits, _ = ideal_loop.run()
+    path = tmp_path / "tone.txt"
+    write_tone_run(path, bits, vdd=0.9)
+    with pytest.raises(common.BenchError):
+        modulator.analyse(str(path), 1.8)
+
+
+def test_modulator_analysis_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "tone.txt"
+    path.write_text("0 1 2\nnot numbers\n")
+    with pytest.raises(ValueError):
+        modulator.analyse(str(path), 1.8)
+
+
+def test_retune_recovers_the_designed_currents():
+    cells, direct = designed_loop()
+    wrong = cells.copy()
+    wrong[1:] *= np.array([1.3, 0.8, -2.0])
+    a, capacitance = loop.ideal_system(designed_matrix())
+    wanted, wanted_direct = loop.retune(a, capacitance, wrong, 0.52)
+    assert wanted == pytest.approx(cells, rel=1e-4, abs=1e-12)
+    assert wanted_direct == pytest.approx(direct, rel=1e-4)
+
+
+def test_retune_follows_a_weaker_coupling():
+    matrix = designed_matrix()
+    matrix[2, 0] *= 0.75
+    cells, direct = designed_loop()
+    a, capacitance = loop.ideal_system(matrix)
+    wanted, wanted_direct = loop.retune(a, capacitance, cells, 0.52)
+    assert error_of(matrix, wanted, wanted_direct) < 0.01
+    # one bit does not care about the loop's overall scale, so resonator2's inputs shrink with gc
+    assert wanted[2] == pytest.approx(cells[2] * 0.75, rel=1e-3)
+    assert wanted_direct == pytest.approx(direct * 0.75, rel=1e-3)
+    assert wanted[1] == pytest.approx(cells[1], rel=1e-3)
+    assert wanted[0] == cells[0]

@@ -1,0 +1,9 @@
+# dac design notes
+
+The first cut scaled the sink by width above 0.3 uA and by length below it. The 35 nA cell came out 47 % high at tt, and the 0.18 uA cell moved from -21 % at ss to +27 % at ff, because the long devices fall in other model bins than the reference. At 0.42 um width the models also end at 20 um length. Every current is now a whole number of identical units within a cell, and the worst error over tt, ss and ff is 1.6 %.
+
+The kit's device subcircuits use `mult` only to scale the mismatch draw. With `mult` alone every cell gave 5 uA. The unit devices carry both `m` and `mult`.
+
+Without dummies the switch charge of the 35 nA cell was -0.49 fC a transition, 14 % of the 3.5 fC it delivers in a clock. A currentless switch pair driven the other way round now sits on the outputs, and every cell reads between +0.82 % and +1.04 % of its charge a clock. Rising edges add that charge and falling edges remove it on all four cells, so it acts like the whole pulse arriving about 0.9 ns early.
+
+With the self-cascodes at L = 2 and 0.5 um the pmos halves ran 5 % above the sink in the 36 uA cell, and the 35 nA cell's reference pin fell to 0.495 V at ff and 85 C. At L = 4 and 1 um the common-mode excess is 2 % at tt (3.8 % at ff) and the pin stays above 0.51 V.

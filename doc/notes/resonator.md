@@ -1,0 +1,33 @@
+# Resonator design notes
+
+Both resonators are built from pseudo-differential NMOS transconductors (no tail) with cascodes, PMOS loads on pfet_01v8_lvt, and a replica pair that feeds the load gate forward. The pfet_01v8 threshold is near 1.0 V at l = 1 um and above, so PMOS input pairs and CMOS inverter stages have no room at 1.62 V. Every state node sits at V(icg), the gate voltage of the l = 4 um diode on the icg pin, which also sets the idle current of every stage that reads the node. That diode carries icg less half of ibg (see Temperature drift).
+
+## Trim
+
+Each resonator decodes its 5-bit code in netlist/trim_decoder.spice to 31 thermometer lines (52 two-input gates and 5 inverters, 218 minimum-size devices). Every line switches one unit on each of the two integrating capacitors. A unit is a MIM capacitor from each output to a switch node, with an nfet_01v8 switch between the two switch nodes and a small pull-down that holds them at vss while the unit is on. Unit k is 1.9% of the total capacitance at code k-1, counting the fixed capacitors, device and switch junctions, and the bench's next-stage loads, so f0 falls by 1.9% a code. At typical resonator1 lands within 0.1% of 2.5 MHz at code 15, and resonator2 sits half a step away. The untrimmed span measured with the bias block is 0.83 to 1.23 of typical for resonator1 and 0.81 to 1.26 for resonator2 (ss with res and cap high, ff with res and cap low, 27 C, 1.8 V). At 27 C and 1.8 V the nearest codes are 5 (ss), 15 (tt) and 26 (ff) for resonator1, and 3, 14 and 28 for resonator2.
+
+## Failures met
+
+**Common-mode latch.** With a replica of one eighth feeding a load mirror of two, only half of the square-law common-mode current of the class-AB stage was cancelled. The two pseudo-differential stages form a positive common-mode loop, and the operating point settled with a1 at 0.24 V and b1 at 1.30 V. The replicas were doubled so that the feed-forward cancels exactly, and the common-mode amplifier now steers a PMOS injection into the load diode against a fixed sink, so its range is centred on zero.
+
+**Negative Q.** With the a1-to-b1 pair at l = 4 um the measured Q was -281 at typical. The transconductance of a long channel at 2 uA/um lags by about 1.4% at 2.5 MHz, more than the 1.4% of loss at both nodes. The pair moved to l = 2 um (cascoded, so its output conductance does not matter) and Q became +177.
+
+**b1 common-mode offset.** b1 sat 60 mV above V(icg) because the replica drain sat at the load-diode voltage while the pair drain sat under its cascode. The replica now has its own cascode on vcn, and b1 is within 16 mV of V(icg).
+
+**resonator2 Q near zero.** With l = 4 um loads resonator2 read Q = 2200, so the margin to a negative Q was a fraction of a percent. The loads moved to l = 2 um, which adds about 0.25% of loss per node, and Q is now 107.
+
+**Common-mode margin at code 0.** A unit that is on loads the common mode through its pull-down, so the common-mode capacitance grows with the code and the loops are fastest at code 0. With the fixed capacitance mostly floating, resonator1 had 32 degrees on the b1 loop and about 20 degrees on the a1 loop at code 0 (typical), and resonator2 had 49 degrees. The fixed capacitance of b1, a2 and b2 is now all grounded, and 1.5 pF of the floating a1 capacitor became 3 pF more on each side of its grounded pair. The differential capacitance is unchanged, and the worst margin is now 58 degrees over tt, ss at -40 C and 1.62 V, and ff at 85 C and 1.98 V.
+
+**Loop gain read through a voltage injection alone.** The injector gate is a few hundred kilohms at the crossover, not far above the diode that drives it, so a series source alone read a gain that rose again above 30 MHz. The stability decks now combine a series and a shunt injection (Middlebrook's double injection), which removes the loading error.
+
+**resonator2 short of range at ff.** The first ladder put resonator2's ff code at 29, two codes from the end, because its span is wider than resonator1's. Every resonator2 capacitor grew by one step, which puts ss at code 3 and ff at code 28.
+
+**Pairs in triode.** The cascode gate vcn sat at 0.96 V, which left the drains of the cascoded pairs (a1-to-b1, both resonator2 pairs and gc) near 0.2 V. Those devices ran at the edge of triode, where gm follows mobility and drain voltage rather than the current, so no current law could hold f0. Half of ibg taken off the icg pin moved resonator1 at -40 C from +14% to +7% and left 85 C and resonator2 where they were. The vcn diode is now narrower (vcn near 1.15 V), the drains sit at 0.33 to 0.43 V, and the pair widths were cut so that each gm is back at its earlier 27 C value (gc at 8.8 uS). resonator2's f0 at code 15 rose by 34% before the widths were cut, so its earlier figures had been set by the triode loss of gm.
+
+**Curvature left by the ibg share.** With the pairs saturated, the share of ibg sets the slope. A third of ibg left +4.7% at -40 C and -4.7% at 85 C. More share bends the cold end down faster than it lifts the hot end, because the pairs run in strong inversion (gm/ID 5 to 6.5 at 85 C) and their gm/ID falls faster than the current rises. Half of ibg is the chosen compromise.
+
+## Temperature drift
+
+The pairs still run at about twice the core's density, so the diode on the icg pin takes icg less half of ibg, which rises faster with temperature than icg alone. At tt and 1.8 V with the code chosen at 27 C, resonator1 moves by -0.8% at -40 C and -3.3% at 85 C (it moved by +14% and -11%), and resonator2 by -1.0% and -5.1% (it moved by +21% and -16%). This still misses the +/-0.5% target at the hot end. The subtraction also doubles the supply sensitivity of icg, so f0 moves by about -1.7% and +1.6% from 1.62 V to 1.98 V (it moved by about 1%).
+
+The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 29 (ss, tt, ff at 27 C and 1.8 V), and resonator2 at codes 1, 15 and 31, so resonator2 has lost its two-code margin at both ends. Its ladder needs a wider range, or its ibg share has to shrink. Q at 85 C and 1.62 V stays below 50 for resonator2 at tt (36), as it did before the change.
