@@ -7,6 +7,14 @@ import common
 from common import trim_search
 
 
+def centre_error_pct(aim_pct, drift_pct, largest_step_pct):
+    """Worst centre error of a part anywhere within half the widest step of the aim,
+    moved by this point's drift from 27 C and 1.8 V."""
+    if largest_step_pct <= 0:
+        raise common.BenchError(f"a ladder step of {largest_step_pct}% is not a step")
+    return abs(aim_pct + drift_pct) + 0.5 * largest_step_pct
+
+
 def main():
     resonator = sys.argv[1] if len(sys.argv) > 1 else ""
     if resonator not in trim_search.PORTS:
@@ -24,13 +32,12 @@ def main():
     drift_pct = 100.0 * (centre / centres[code] - 1.0)
     aim_pct = trim_search.AIM_PCT[resonator]
     actual_pct = 100.0 * (centre / trim_search.CENTRE_HZ - 1.0)
-    # a part anywhere within half the widest step of the aim, moved by this point's drift
     common.report("code", code)
     common.report("residual_pct", residual)
     common.report("largest_step_pct", largest_step)
     common.report("drift_pct", drift_pct)
     common.report("centre_actual_pct", actual_pct)
-    common.report("centre_error_pct", abs(aim_pct + drift_pct) + 0.5 * largest_step)
+    common.report("centre_error_pct", centre_error_pct(aim_pct, drift_pct, largest_step))
     common.report("q", q)
 
 

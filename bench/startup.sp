@@ -43,7 +43,12 @@ Xref_leg_cg vdd_ref 0 r_vpg r_vpc r_icg bias_leg
 Xref_leg_bg vdd_ref 0 r_vpb r_vpc r_ibg bias_leg
 Xref_icg r_icg startup_load
 Xref_ibg r_ibg startup_load
-.nodeset v(r_vpg)={vdd-0.76} v(r_vpc)={vdd-1.06} v(r_vng)=0.73 v(r_vpb)={vdd-0.76} v(r_va)=0.70 v(xref_bg.vb)=0.70
+* The intended state moves with process and temperature. The three corners differ in supply
+* too, so the guesses are straight lines through the hand values at 1.62, 1.8 and 1.98 V
+* (ss -40 C, tt 27 C, ff 85 C); a guess only picks the state, the hand check below judges it.
+.param guess_sg={0.76 - 0.72*(vdd - 1.8)} guess_ng={0.73 - 0.17*(vdd - 1.8)} guess_va={0.70 - 0.64*(vdd - 1.8)}
+.nodeset v(r_vpg)={vdd-guess_sg} v(r_vpc)={vdd-guess_sg-0.3} v(r_vng)={guess_ng} v(r_vpb)={vdd-guess_sg}
++ v(r_va)={guess_va} v(xref_bg.vb)={guess_va}
 
 * replicas of R2 and of the core resistor, read at 1 V
 vr2 r2_1 0 1

@@ -68,10 +68,40 @@ Where the covering part is not built yet, the row says so and the part stands in
    * - R11
      - An integrator whose input and output common modes are equal has no headroom window at ss, -40 C, 1.62 V.
      - blocks tone at corners
-     - See the resonator notes for the first cut's common modes and the headroom run.
-     - Headroom run at ss, -40 C, 1.62 V in the resonator notes.
+     - Every state sits near V(icg), 0.79 to 0.94 V over the corners, and each stage reads one node and drives the other through NMOS pairs with PMOS loads and cascodes, as the resonator notes describe. The tone runs at ss, -40 C, 1.62 V and at ff stay within 0.6 V of swing but for ff (0.62 V).
+     - ``modulator`` bench at every corner. The operating point with 0.3 V forced on each state at ss, -40 C, 1.62 V has not been run yet; it is listed in ``signoff/pending``.
    * - R12
      - gm_input with a 75 uA tail gives HD3 of -49 dBc at -4 dBFS.
      - costs SNDR and IM3 margin
      - Tail raised to about 130 uA. The cubic term is fitted from a DC sweep.
      - gm_input notes. IM3 is judged by the model, not built yet.
+   * - C1
+     - The resonators' Gm was meant to cancel the resistor's drift by running near weak inversion, which a class-AB stage at its peak current cannot do. The first cut was worse than the case foresaw: at a fixed code the centres moved +14% and -11% (resonator1) and +21% and -16% (resonator2) between -40 and 85 C.
+     - blocks trim rows
+     - The pairs now take icg less half of ibg, a current that rises faster with temperature, and their cascodes got the headroom to leave triode. The drift fell to -0.8% and -3.3% (resonator1) and -1.0% and -5.1% (resonator2) at -40 and 85 C, still far over the half percent the trim rows allow. Open.
+     - ``resonator1`` and ``resonator2`` benches at the ``at`` points of the trim rows. Listed in ``signoff/pending``.
+   * - C2
+     - The I/Q stream rate and the half-sample alignment are not fixed, and two natural readings fold the band or leave a -36 dBc image while the logic still agrees with a model written from the same text.
+     - blocks logic rows
+     - The logic is not built yet. Its rule is written down now: the mixer keeps its zeros at 10 MS/s, the alignment matches that rate, and the decimated output runs at 100 kS/s. Its bench checks the output frequency and the image for tones at fs/4 plus and minus 39 kHz against the known input, not only against the model.
+     - Logic bench, not built yet. Listed in ``signoff/pending``.
+   * - C3
+     - Noise follows the square root of T times R, so its worst case is the slow corner hot, which no corner of the row visits.
+     - hides a noise miss
+     - The noise bench runs every corner at its own temperature and again at 85 C, and prints the larger figure.
+     - ``noise`` bench (``input_nv_own_temp``, ``input_nv_85c`` and ``input_nv``).
+   * - C4
+     - The two centre errors can fall on the same side when the resonators' fixed capacitance shares differ, which costs about 8 dB of SNDR while both trim rows pass.
+     - blocks sndr_peak
+     - When both 27 C residuals share a sign and exceed 0.8%, resonator2 takes its neighbouring code on the other side. The model run at the worst residual pair comes with the model.
+     - Unit test of the joint choice. Every bench that trims both resonators applies it. The model run is not built yet.
+   * - C5
+     - Each trim row judged only the residual of the code it chose, so a missing ladder step or a too-coarse ladder between the chosen codes passed unseen.
+     - hides a trim miss
+     - The resonator benches sweep all 32 codes at 27 C and print the drift at their own point plus half the largest step measured anywhere in the ladder.
+     - ``resonator1`` and ``resonator2`` benches (``largest_step_pct``, ``drift_pct``, ``centre_error_pct``).
+   * - C6
+     - The pulse-response check took the direct path from the divider voltage alone, so a pair 2 with half the gain of pair 1, or reversed, passed.
+     - hides a loop miss
+     - The loop bench finds the transistor comparator's trip point for each retimed bit and takes half the signed difference as the direct path. The divider's taps sit at b2's common mode.
+     - ``loop`` bench, and unit tests in which a halved or reversed direct path fails the pulse response.

@@ -29,9 +29,9 @@ XMbsource vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=1 ad=1.015 
 XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 pd=1.76 ps=1.76 $ vgs 1.1 at 8.5 uA/um, l=4: nfet_01v8.csv
 
 * b1 to a1, class AB
-* Each device idles at 36 uA and reaches about 145 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
-XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 300 uS at gm/ID 6.5, 2.04 uA/um: nfet_01v8.csv
-XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 300 uS at gm/ID 6.5, 2.04 uA/um: nfet_01v8.csv
+* Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 290 uS at gm/ID 6.4, 2.8 uA/um: nfet_01v8.csv
+XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 290 uS at gm/ID 6.4, 2.8 uA/um: nfet_01v8.csv
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
 XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ one quarter of Mabp
 XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ one quarter of Mabn
@@ -53,8 +53,8 @@ XMcma pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=2 nf=1 ad=0.507 as=
 XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ four times Mcma, +/-20 uA of load range
 
 * a1 to b1
-XMbap xbn a1p vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 47 uS at gm/ID 7, 3.7 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
-XMban xbp a1n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 47 uS at gm/ID 7, 3.7 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
+XMbap xbn a1p vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 48 uS at gm/ID 7.1, 4.1 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
+XMban xbp a1n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 48 uS at gm/ID 7.1, 4.1 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
 XMbcp b1n vcn xbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, weak inversion at 6 uA
 XMbcn b1p vcn xbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, weak inversion at 6 uA
 XMbarp xbr a1p vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=2 nf=1 ad=0.241 as=0.241 pd=2.24 ps=2.24 $ half of Mbap

@@ -29,16 +29,16 @@ XMbsource vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=1 ad=1.015 
 XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 pd=1.76 ps=1.76 $ vgs 1.1 at 8.5 uA/um, l=4: nfet_01v8.csv
 
 * gc, a1 to a2
-XMgcp xcn a1p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ gm 8.8 uS at gm/ID 7, 2.04 uA/um: nfet_01v8.csv
-XMgcn xcp a1n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ gm 8.8 uS at gm/ID 7, 2.04 uA/um: nfet_01v8.csv
+XMgcp xcn a1p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ gm 8.9 uS at gm/ID 6.8, 2.0 uA/um: nfet_01v8.csv
+XMgcn xcp a1n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ gm 8.9 uS at gm/ID 6.8, 2.0 uA/um: nfet_01v8.csv
 XMgccp a2n vcn xcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
 XMgccn a2p vcn xcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
 XMgcrp xar a1p vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ replica of Mgcp
 XMgcrn xar a1n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=4 nf=1 ad=0.189 as=0.189 pd=1.88 ps=1.88 $ replica of Mgcn
 
 * b2 to a2
-XMabp xap b2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 23.6 uS at gm/ID 6.5, 3.7 uA/um: nfet_01v8.csv
-XMabn xan b2n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 23.6 uS at gm/ID 6.5, 3.7 uA/um: nfet_01v8.csv
+XMabp xap b2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 21 uS at gm/ID 6.2, 4.9 uA/um: nfet_01v8.csv
+XMabn xan b2n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 21 uS at gm/ID 6.2, 4.9 uA/um: nfet_01v8.csv
 XMacp a2p vcn xap vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, weak inversion
 XMacn a2n vcn xan vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, weak inversion
 XMabrp xar b2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ replica of Mabp
@@ -62,8 +62,8 @@ XMcma pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.44 l=4 nf=1 ad=0.418 as=
 XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.76 l=4 nf=1 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ four times Mcma
 
 * a2 to b2
-XMbap xbn a2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 23.6 uS at gm/ID 6.5, 3.7 uA/um: nfet_01v8.csv
-XMban xbp a2n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 23.6 uS at gm/ID 6.5, 3.7 uA/um: nfet_01v8.csv
+XMbap xbn a2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 21 uS at gm/ID 6.2, 4.9 uA/um: nfet_01v8.csv
+XMban xbp a2n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ gm 21 uS at gm/ID 6.2, 4.9 uA/um: nfet_01v8.csv
 XMbcp b2n vcn xbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, weak inversion
 XMbcn b2p vcn xbp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, weak inversion
 XMbarp xbr a2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=2 nf=1 ad=0.197 as=0.197 pd=1.94 ps=1.94 $ replica of Mbap

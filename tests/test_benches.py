@@ -162,3 +162,52 @@ def test_retune_follows_a_weaker_coupling():
     assert wanted_direct == pytest.approx(direct * 0.75, rel=1e-3)
     assert wanted[1] == pytest.approx(cells[1], rel=1e-3)
     assert wanted[0] == cells[0]
+
+
+def test_resonator_centre_error_adds_drift_and_half_the_widest_step():
+    import resonator
+    assert resonator.centre_error_pct(0.0, -0.5, 1.9) == pytest.approx(1.45)
+    assert resonator.centre_error_pct(0.0, 0.5, 1.9) == pytest.approx(1.45)
+    assert resonator.centre_error_pct(0.25, -0.5, 1.9) == pytest.approx(1.20)
+    assert resonator.centre_error_pct(-0.25, -0.5, 1.9) == pytest.approx(1.70)
+    assert resonator.centre_error_pct(0.0, 0.0, 3.8) == pytest.approx(1.9)
+    with pytest.raises(common.BenchError):
+        resonator.centre_error_pct(0.0, 0.0, -1.9)
+
+
+FAKE_CELLS = """.subckt resonator1 vdd vss a b
+XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2
+XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
+.ends resonator1
+.subckt resonator2 vdd vss a b
+XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
+XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
+.ends resonator2
+"""
+
+
+def test_injection_sources_go_in_every_common_mode_loop():
+    import stability
+    probed = stability.probed_cells(FAKE_CELLS)
+    assert probed.count("XMinja pga pcmai ") == 2
+    assert probed.count("XMinjb pgb pcmbi ") == 2
+    assert probed.count("vbrka pcmai pcma dc 0 ac 0") == 2
+    assert probed.count("iinjb 0 pcmbi dc 0 ac 0") == 2
+    # the sources sit inside each subcircuit, before its .ends
+    first = probed.split(".ends resonator1")[0]
+    assert "vbrkb pcmbi pcmb" in first
+
+
+def test_missing_injector_gate_fails():
+    import stability
+    with pytest.raises(common.BenchError, match="injector"):
+        stability.probed_cells(FAKE_CELLS.replace("XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4\n.ends resonator2",
+                                                  ".ends resonator2"))
+
+
+def test_phase_margins_are_read_by_name(tmp_path):
+    import stability
+    log = tmp_path / "loops.log"
+    log.write_text("pm_bandgap = 87.2\ncrossover_mhz_bandgap = 0.7\npm_resonator1_a_code0 = 61.4\nnoise = 3\n")
+    found = stability.margins(str(log))
+    assert found == {"pm_bandgap": 87.2, "crossover_mhz_bandgap": 0.7, "pm_resonator1_a_code0": 61.4}

@@ -22,7 +22,7 @@ Each resonator decodes its 5-bit code in netlist/trim_decoder.spice to 31 thermo
 
 **resonator2 short of range at ff.** The first ladder put resonator2's ff code at 29, two codes from the end, because its span is wider than resonator1's. Every resonator2 capacitor grew by one step, which puts ss at code 3 and ff at code 28.
 
-**Pairs in triode.** The cascode gate vcn sat at 0.96 V, which left the drains of the cascoded pairs (a1-to-b1, both resonator2 pairs and gc) near 0.2 V. Those devices ran at the edge of triode, where gm follows mobility and drain voltage rather than the current, so no current law could hold f0. Half of ibg taken off the icg pin moved resonator1 at -40 C from +14% to +7% and left 85 C and resonator2 where they were. The vcn diode is now narrower (vcn near 1.15 V), the drains sit at 0.33 to 0.43 V, and the pair widths were cut so that each gm is back at its earlier 27 C value (gc at 8.8 uS). resonator2's f0 at code 15 rose by 34% before the widths were cut, so its earlier figures had been set by the triode loss of gm.
+**Pairs in triode.** The cascode gate vcn sat at 0.96 V, which left the drains of the cascoded pairs (a1-to-b1, both resonator2 pairs and gc) near 0.2 V. Those devices ran at the edge of triode, where gm follows mobility and drain voltage rather than the current, so no current law could hold f0. Half of ibg taken off the icg pin moved resonator1 at -40 C from +14% to +7% and left 85 C and resonator2 where they were. The vcn diode is now narrower (vcn near 1.15 V), the drains sit at 0.33 to 0.43 V, and the pair widths were cut so that each gm is back near its earlier 27 C value (gc near 8.8 uS). resonator2's f0 at code 15 rose by 34% before the widths were cut, so its earlier figures had been set by the triode loss of gm.
 
 **Curvature left by the ibg share.** With the pairs saturated, the share of ibg sets the slope. A third of ibg left +4.7% at -40 C and -4.7% at 85 C. More share bends the cold end down faster than it lifts the hot end, because the pairs run in strong inversion (gm/ID 5 to 6.5 at 85 C) and their gm/ID falls faster than the current rises. Half of ibg is the chosen compromise.
 
@@ -30,4 +30,6 @@ Each resonator decodes its 5-bit code in netlist/trim_decoder.spice to 31 thermo
 
 The pairs still run at about twice the core's density, so the diode on the icg pin takes icg less half of ibg, which rises faster with temperature than icg alone. At tt and 1.8 V with the code chosen at 27 C, resonator1 moves by -0.8% at -40 C and -3.3% at 85 C (it moved by +14% and -11%), and resonator2 by -1.0% and -5.1% (it moved by +21% and -16%). This still misses the +/-0.5% target at the hot end. The subtraction also doubles the supply sensitivity of icg, so f0 moves by about -1.7% and +1.6% from 1.62 V to 1.98 V (it moved by about 1%).
 
-The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 29 (ss, tt, ff at 27 C and 1.8 V), and resonator2 at codes 1, 15 and 31, so resonator2 has lost its two-code margin at both ends. Its ladder needs a wider range, or its ibg share has to shrink. Q at 85 C and 1.62 V stays below 50 for resonator2 at tt (36), as it did before the change.
+At ss (res and cap high) the worst drift over temperature and supply is -5.1% for resonator1 and -6.4% for resonator2, both at -40 C and 1.62 V. At ff (res and cap low) it is -6.1% and -10.0%, both at 85 C and 1.62 V, against -13% and -18% before. The drift decks are bench/dev/res_drift_tt.sp, res_drift_ss.sp and res_drift_ff.sp.
+
+The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 29 (ss, tt, ff at 27 C and 1.8 V), and resonator2 at codes 1, 15 and 31, so resonator2 has lost its two-code margin at both ends. Its ladder needs a wider range, or its ibg share has to shrink. Q at 85 C and 1.62 V stays below 50 for resonator2, as it did before the change (36 at tt, 18 at ff, against 35 and 21 before), and resonator2 reads 45 at ff, 27 C and 1.62 V (42 before).

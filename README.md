@@ -1,0 +1,87 @@
+# midnotch
+
+midnotch is a fourth-order continuous-time bandpass sigma-delta modulator for SKY130. It samples at 10 MHz, notches its quantisation noise at fs/4 = 2.5 MHz and hands a 1-bit stream to logic that mixes it to baseband I and Q, so the IF strip needs no analogue quadrature path. Full scale is 0.5 V peak differential, and it runs from 1.62 to 1.98 V over -40 to 85 C.
+
+## Block diagram
+
+```
+            +-----------+  a1   +--------------------+  a1  +---------------------------+  b2   +-------------------+
+ vinp/vinn -| gm_input  |------>| resonator1  a1<->b1 |----->| resonator2  gc, a2<->b2   |------>| comparator pair 1 |
+ (500 ohm)  +-----------+   ^   +--------------------+   ^  +---------------------------+   ^   |  StrongARM, SR,   |-- dout
+                            |          ^ b1              |          ^ b2                   |   |  retiming latch   |
+                          dac1        dac2             dac3        dac4          direct path   | pair 2 <- divider |
+                            |          |                 |          |            (+/-Vd by bit) +-------------------+
+                            +----------+-----bit (changes after the falling edge of clk)--------+
+ bias: constant-gm core on res_high_po with start-up, and a band-gap current Vbg/R, feeding every block
+```
+
+The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a clock after its decision, must reach the comparator as the sampled sequence -h(n) of the target filter H(z) = -(2z^-2 + z^-4)/(1 + z^-2)^2, so that the noise transfer is (1 + z^-2)^2. `design/loop_solver.py` sets the four DAC currents and the direct path from the measured loop delay.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| vinp, vinn | input | 0.5 V peak differential full scale, common mode 1.35 V |
+| clk | input | 10 MHz, 50% duty; the comparator decides on the rising edge |
+| trim1_0..4, trim2_0..4 | input | 5-bit trim codes of resonator1 and resonator2 (bit 0 first), static CMOS levels |
+| dout | output | the bit, retimed on the falling edge of clk |
+
+## Results
+
+All figures below come from the transistor schematics (no layout is drawn yet), simulated by `signoff run signoff/midnotch.toml` on 2026-12-20 with the netlists of this commit. The start-up figures come from `signoff sim signoff/midnotch.toml startup` at each corner on the same day, after the bench's reference guesses were fixed. Noise is an ngspice `.noise` estimate with the loop open.
+
+| Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status |
+|---|---|---|---|---|
+| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.23 dB (reads -6.23 dBFS) | | met |
+| tone_corners | 1.0 dB max | 0.23 dB | 0.30 dB (ss, -40 C, 1.62 V) | met |
+| swing_typical, largest state | 0.6 V max | 0.426 V | | met |
+| swing_corners | 0.6 V max | 0.426 V | 0.620 V (ff, 85 C, 1.98 V) | pending |
+| power | 1.0 mW max | 0.884 mW | | met |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 340 (27 C), 347 (85 C) | 455 (ss) | pending |
+| pulse_response | 1.0% max | 0.35% | typical only | met |
+| trim_resonator1, centre over T and V | 1.5% max | 0.98% at 27 C, 1.8 V | 7.95% (ff, 85 C, 1.62 V) | pending |
+| trim_resonator2 | 1.5% max | 0.97% at 27 C, 1.8 V | 11.9% (ff, 85 C, 1.62 V) | pending |
+| q_resonator1, signed | 25 min | +210 | -42 (ss, -40 C) | pending |
+| q_resonator2, signed | 25 min | -88.5 | -88.5 (tt) | pending |
+| stability, phase margin | 45 deg min | 62.5 deg | -15.6 deg (ss, resonator2's b2 loop at code 0) | pending |
+| startup_time | 20 us max | 7.86 us | 8.32 us (ss) | met |
+| startup_state | 0.98 to 1.02 | 0.99994 | 0.99958 (ff) | met |
+| sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built |
+| logic_bench, logic_reset, flow_* | | | | logic not built |
+
+Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. In short: the resonators' centres still drift by a few percent over temperature and supply at a fixed code, both resonators lose their Q (it turns negative) where the lag of their cascoded pairs outgrows their loss, and resonator1's class-AB stage with its PMOS loads sets the noise far above 60 nV/rtHz.
+
+![Bitstream of the typical tone run](doc/tone_typical.png)
+
+## Getting started
+
+Set-up on a fresh machine with the tools below (Debian, as root):
+
+    apt-get update && apt-get install -y make patch rsync
+    python3 -m pip install -r requirements.txt
+
+The main job, the -6 dBFS tone through the whole transistor-level modulator at typical (about half an hour):
+
+    make tone
+
+The tests, which CI runs (pytest, then `signoff run` on every configuration in `signoff/`):
+
+    make check
+
+`make gmid` writes the gm/ID tables that the netlists' sizes cite (build/gmid/).
+`bash .ci/run` is what CI runs; on 8 cores the whole run took about 32 minutes on 2026-12-20, of which `signoff run` took 30.5.
+
+## Tools
+
+ngspice 45, Python 3 with numpy, scipy, matplotlib and pytest, GNU make and patch, the SKY130 kit under `$PDK_ROOT` (sky130A, combined device models), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| netlist/ | one block a file, `midnotch.spice` on top |
+| bench/ | sign-off benches (command benches in Python, decks), fixtures, and the blocks' own development decks under `bench/dev/` |
+| design/ | gm/ID table generator, loop solver, trim search, loop retuning and plotting scripts |
+| model/ | the shared test tone, the demodulator and the ideal loop |
+| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| tests/ | pytest, planted faults in `tests/faults/` |
+| doc/ | the design review table and the design notes of every block |

@@ -1,0 +1,13 @@
+# Integration notes
+
+These are the failures met when the blocks were first put together in `netlist/midnotch.spice` and run by the sign-off benches.
+
+**Both bits low at the operating point.** The comparator's SR and retiming latches have a symmetric balance point, and the operating point of the whole modulator lands on it through gmin stepping, which drops any nodeset. With dout and doutb both low every DAC's sink is switched off while its PMOS halves still source current, so dac1 pushed 36 uA of common-mode current into a1. a1 sat at 1.33 V instead of 0.82 V, and resonator1's Q in the loaded AC fixture fell from about 100 to 5. The AC and noise fixtures now push the latch with a static 10 uA source into q and out of qb, which gives a valid state and adds no conductance or noise. The tone fixture uses the same push for the first 0.2 us only. Every bench that needs the operating point checks that dout and doutb sit at opposite rails.
+
+**Input common mode.** The fixtures first biased the input at 0.9 V, while gm_input is a folded cascode built for 1.35 V. The tone run still worked, but the noise bench read 200 to 350 nV/rtHz flat over 2.3 to 2.7 MHz. All fixtures now take 1.35 V.
+
+**Trim search too slow.** Sweeping all 32 codes with `alterparam` and `reset` took about 30 s of parsing and 25 s per code, because every reset rebuilt the circuit. The trim sources are now changed with `alter`, the codes that only need a choice are found by bisection inside ngspice (seven AC runs), and the full 32-code sweep is kept for the resonator benches, where the widest step is part of the figure.
+
+**Bisection state lost between analyses.** ngspice keeps a `let` vector in the plot of the analysis that was current when it was made, so the search bounds vanished after the first AC run. The bounds are shell variables now.
+
+**Tone run past its time-out.** With a 0.5 ns step ceiling the 320-clock run needed 6,600 time points for its first 3 us, about 31 minutes for the whole run, and the bench timed out at 40 minutes. With a 2 ns ceiling and the truncation-error control left to refine the clock edges, it takes about 28 minutes at typical and returns the tone within 0.5 dB.
