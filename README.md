@@ -27,7 +27,7 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-All figures below come from the transistor schematics (no layout is drawn yet), simulated by `signoff run signoff/midnotch.toml` on 2026-12-20 with the netlists of this commit. The start-up figures come from `signoff sim signoff/midnotch.toml startup` at each corner on the same day, after the bench's reference guesses were fixed. Noise is an ngspice `.noise` estimate with the loop open.
+All figures below come from the transistor schematics (no layout is drawn yet), simulated by `signoff run signoff/midnotch.toml` inside `bash .ci/run` on a fresh clone on 2026-12-20, with the netlists of this commit. Its verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`, and the planted fault was caught. Noise is an ngspice `.noise` estimate with the loop open. The demodulated tone of the typical run is shown below against an ideal loop (model) with the same input.
 
 | Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
     make check
 
 `make gmid` writes the gm/ID tables that the netlists' sizes cite (build/gmid/).
-`bash .ci/run` is what CI runs; on 8 cores the whole run took about 32 minutes on 2026-12-20, of which `signoff run` took 30.5.
+`bash .ci/run` is what CI runs; on 8 cores it took 1832 s (30.5 minutes) on 2026-12-20, almost all of it in `signoff run`, whose longest pole is the 320-clock tone run at each corner.
 
 ## Tools
 
