@@ -10,7 +10,7 @@ XMs x t y vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29
 XMpd x t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width, DC only
 .ends resonator1_unit
 
-.subckt resonator1 vdd vss icg ibg trim0 trim1 trim2 trim3 trim4 a1p a1n b1p b1n
+.subckt resonator1 vdd vss icg ibg t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 a1p a1n b1p b1n
 * a1 and b1 common modes sit at V(icg), 0.8 V typical
 
 * bias pins
@@ -76,9 +76,6 @@ XMtbp cmb1p ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624
 XMtbn cmb1n ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
 XMcmb pcmb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.44 l=4 nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ 1 uA at 0.7 uA/um: pfet_01v8_lvt.csv
 XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.76 l=4 nf=1 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ four times Mcmb, +/-4 uA of load range
-
-* trim decoder
-Xdec vdd vss trim0 trim1 trim2 trim3 trim4 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 trim_decoder
 
 * trim ladders
 * Unit k adds 1.9% of the total at code k-1, so every code step lowers f0 by 1.9%. Each side also
