@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all gmid test check signoff tone clean
+.PHONY: all gmid test check signoff tone crossed clean
 
 all: gmid
 
@@ -19,6 +19,10 @@ signoff:
 
 tone:
 	signoff sim signoff/midnotch.toml modulator --corner tt_027C_1v80
+
+# every block's short bench at the crossed corners, outside sign-off; writes doc/notes/crossed_corners.md
+crossed:
+	$(PYTHON) design/crossed.py --jobs 4
 
 clean:
 	rm -rf build

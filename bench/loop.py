@@ -44,7 +44,7 @@ def coupling_deck(header, netlist, codes, drive, common_modes):
         amplitude = 1 if state == drive else 0
         for side, sign in (("p", 1), ("n", -1)):
             lines.append(f"vh_{state}{side} xdut.{state}{side} 0 dc {{cm_{state}{side}}} ac {0.5 * sign * amplitude}")
-    lines += [".control", "set num_threads=1", "ac lin 1 2.5e6 2.5e6"]
+    lines += [".control", "set num_threads=1", trim_search.POWER_UP, "ac lin 1 2.5e6 2.5e6"]
     for state in STATES:
         lines.append(f"let m_{state} = i(vh_{state}p) - i(vh_{state}n)")
         lines.append(f"let re_{state} = real(m_{state})")
@@ -58,7 +58,7 @@ def coupling_deck(header, netlist, codes, drive, common_modes):
 def op_deck(header, netlist, codes):
     lines = ["state common modes", f".include {header}"] + common.trim_params(*codes)
     lines += [f".include {netlist}", f".include {common.TOP}", *common.fixture("resonator"),
-              ".control", "set num_threads=1", "op"]
+              ".control", "set num_threads=1", trim_search.POWER_UP, "op"]
     for state in STATES:
         for side in "pn":
             lines.append(f"let cm_{state}{side} = v(xdut.{state}{side})")
@@ -255,6 +255,20 @@ def retune(a, capacitance, cells, delay, count=loop_solver.SAMPLES):
     return np.concatenate([[cells[0]], solution[:3]]), solution[3]
 
 
+def ratio_errors(cells, direct, wanted, wanted_direct):
+    """dac2 to dac4 and the direct path against what the solver wants with dac1 as built, in percent."""
+    reference = np.append(np.asarray(wanted, dtype=float)[1:], wanted_direct)
+    measured = np.append(np.asarray(cells, dtype=float)[1:], direct)
+    if reference.shape != (4,) or not np.all(np.isfinite(reference)) or np.any(reference == 0):
+        raise common.BenchError(f"the solver's currents are not usable: {reference}")
+    return dict(zip(("dac2", "dac3", "dac4", "direct"), 100.0 * (measured / reference - 1.0)))
+
+
+def comparator_offset(trips):
+    """Input offset: the midpoint of the two trip points, which the direct path holds apart."""
+    return 0.5 * (trips["bit0"] + trips["bit1"])
+
+
 def main():
     header, netlist, workdir = common.corner()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -286,6 +300,10 @@ def main():
     common.report("trip_bit1_mv", trips["bit1"] * 1e3)
     common.report("comparator_delay_ns", comparator_delay * 1e9)
     common.report("dac_delay_ns", dac_delay * 1e9)
+    wanted, wanted_direct = retune(a, capacitance, cells, delay)
+    for name, value in ratio_errors(cells, direct, wanted, wanted_direct).items():
+        common.report(f"{name}_ratio_error_pct", value)
+    common.report("comparator_offset_mv", comparator_offset(trips) * 1e3)
     common.report("pulse_error_pct", error)
 
 

@@ -27,7 +27,7 @@ def deck(header, netlist, code1, code2):
               f".include {netlist}", f".include {common.TOP}",
               *common.fixture("modulator"),
               f".save v(dout) i(vsup) {saves}",
-              ".control", "set num_threads=1", "option klu",
+              ".control", "set num_threads=1", trim_search.POWER_UP, "option klu",
               f"tran {STEP_S} {stop}",
               "linearize",
               f"wrdata tone.txt v(dout) i(vsup) {saves}",

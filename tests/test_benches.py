@@ -150,6 +150,40 @@ def test_retune_recovers_the_designed_currents():
     assert wanted_direct == pytest.approx(direct, rel=1e-4)
 
 
+def test_ratio_errors_name_the_cell_that_is_off():
+    cells, direct = designed_loop()
+    wrong = cells.copy()
+    wrong[2] *= 1.1
+    errors = loop.ratio_errors(wrong, 0.5 * direct, cells, direct)
+    assert errors["dac3"] == pytest.approx(10.0, abs=1e-9)
+    assert errors["direct"] == pytest.approx(-50.0, abs=1e-9)
+    assert errors["dac2"] == pytest.approx(0.0, abs=1e-9)
+    assert errors["dac4"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ratio_errors_see_a_reversed_cell():
+    cells, direct = designed_loop()
+    wrong = cells.copy()
+    wrong[3] *= -1
+    assert loop.ratio_errors(wrong, direct, cells, direct)["dac4"] == pytest.approx(-200.0)
+
+
+def test_ratio_errors_refuse_a_missing_solution():
+    cells, direct = designed_loop()
+    wanted = cells.copy()
+    wanted[1] = 0.0
+    with pytest.raises(common.BenchError):
+        loop.ratio_errors(cells, direct, wanted, direct)
+    with pytest.raises(common.BenchError):
+        loop.ratio_errors(cells, direct, cells, float("nan"))
+
+
+def test_comparator_offset_is_the_midpoint_of_the_trips():
+    assert loop.comparator_offset({"bit0": 0.040, "bit1": -0.030}) == pytest.approx(0.005)
+    assert loop.comparator_offset({"bit0": -0.030, "bit1": 0.040}) == pytest.approx(0.005)
+    assert loop.comparator_offset({"bit0": 0.031, "bit1": -0.031}) == pytest.approx(0.0)
+
+
 def test_retune_follows_a_weaker_coupling():
     matrix = designed_matrix()
     matrix[2, 0] *= 0.75
