@@ -1,23 +1,32 @@
 # midnotch build and checks
 
 PYTHON ?= python3
+# the layout script needs the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gmid test check signoff tone clean
+.PHONY: all gmid layout layout-picture test check signoff tone clean
 
-all: gmid
+all: gmid layout
 
 gmid: build/gmid/nfet_01v8.csv
 
 build/gmid/nfet_01v8.csv: design/gmid.py
 	$(PYTHON) design/gmid.py --out build/gmid
 
+# resonator1's GDS, never committed; the script takes about 3 s, so it always runs
+layout:
+	$(LAYOUT_PYTHON) layout/resonator1.py --gds build/gds/resonator1.gds
+
+layout-picture:
+	$(LAYOUT_PYTHON) layout/resonator1.py --gds build/gds/resonator1.gds --png doc/resonator1_layout.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run signoff/midnotch.toml
 
-tone:
+tone: layout
 	signoff sim signoff/midnotch.toml modulator --corner tt_027C_1v80
 
 clean:
@@ -26,7 +35,7 @@ clean:
 # the README's test command: unit tests, then every sign-off configuration whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: gmid
+check: gmid layout
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

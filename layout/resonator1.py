@@ -134,7 +134,7 @@ RING = 0.41
 RING_CLEAR = 0.45
 CAP_GAP = 2.2
 SWITCH_COLUMN = 5.0
-RAIL_Y = -7.5
+RAIL_Y = -10.0
 
 
 def snap(value):
@@ -383,7 +383,8 @@ def mim(canvas, x, y, side, strap):
 
 
 def strap_width(side):
-    return snap(min(6.0, 0.5 * side))
+    # Magic counts m4 over m3 inside the MIM as wiring too, so the straps stay narrow
+    return snap(min(2.0, 0.5 * side))
 
 
 def center_out_slots(rows):
@@ -508,9 +509,11 @@ def main():
 def draw(canvas, devices, units, fixed):
     parts, column_width, pitch = ladder_geometry(units)
     rows = math.ceil(len(units) / 2)
-    margin = {"a1p": 1.0, "b1p": 1.0 + LINE_PITCH, "a1n": 1.0 + 2 * LINE_PITCH, "b1n": 1.0 + 3 * LINE_PITCH}
+    # a vss line runs between the a1 and b1 lines all the way up, to keep them apart
+    margin = {"a1p": 1.0, "a1n": 1.0 + LINE_PITCH, "b1p": 1.0 + 3 * LINE_PITCH, "b1n": 1.0 + 4 * LINE_PITCH}
     lines = {net: Line(x, 0.6) for net, x in margin.items()}
-    x_ladder = 1.0 + 3 * LINE_PITCH + 2.5
+    lines["vss"] = Line(1.0 + 2 * LINE_PITCH, 0.6)
+    x_ladder = 1.0 + 4 * LINE_PITCH + 2.5
 
     # ladder slots, t tracks and columns
     slots = [{row: None for row in range(rows)} for _ in range(2)]
@@ -550,7 +553,7 @@ def draw(canvas, devices, units, fixed):
 
     # integrating capacitor arrays
     height = rows * pitch
-    bars = {"b1p": height + 2.5, "a1p": height + 5.0, "b1n": -2.5, "a1n": -5.0}
+    bars = {"b1p": height + 2.5, "a1p": height + 7.5, "b1n": -2.5, "a1n": -7.5}
     a1_columns, a1_side, a1_pitch = array_geometry(A1_ARRAY, fixed)
     for x0, columns, cap_pitch in ((x_b1, b1_columns, b1_pitch), (x_a1, a1_columns, a1_pitch)):
         y0 = (height - max(c["rows"] for c in columns) * cap_pitch) / 2
@@ -576,10 +579,10 @@ def draw(canvas, devices, units, fixed):
         lines[net].reach(y_bar)
 
     # vss rail under the capacitor block
-    lines["vss"] = Line(1.0 + 4 * LINE_PITCH, 0.6)
     canvas.box(M2, lines["vss"].x - 0.4, RAIL_Y - 0.6, x_end, RAIL_Y + 0.6)
     canvas.cuts(VIA2, lines["vss"].x - 0.2, RAIL_Y - 0.5, lines["vss"].x + 0.2, RAIL_Y + 0.5, 0.2, 0.2)
     lines["vss"].reach(RAIL_Y)
+    lines["vss"].reach(height + 2.5)
 
     # device rows below, each net that leaves its row on a channel line
     row_fingers_list = [(supply, row_fingers(pattern, devices, supply)) for supply, pattern in ROWS]
@@ -590,7 +593,7 @@ def draw(canvas, devices, units, fixed):
                 for net in f[:3]:
                     used.setdefault(net, set()).add(index)
         used.setdefault(supply, set()).add(index)
-    shared = [n for n in ("vss", "vdd", "icg", "ibg") if n not in lines]
+    shared = [n for n in ("vdd", "icg", "ibg") if n not in lines]
     shared += sorted(n for n, where in used.items() if len(where) > 1 and n not in lines and n not in shared)
     for i, net in enumerate(shared):
         lines[net] = Line(1.0 + (5 + i) * LINE_PITCH, 0.6 if net in ("vdd", "vss") else 0.4)
