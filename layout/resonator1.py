@@ -8,7 +8,7 @@ import klayout.db as db
 
 # devices: type, w, l, fingers, drain, gate, source (n: bulk vss, p: pfet_01v8_lvt, bulk vdd)
 DEVICES = """
-Micg     n  1.24  4    2  icg    icg   vss
+Micg     n  1.24  4    1  icg    icg   vss
 Msub     n  14    4    2  icg    ibg   vss
 Mibg     n  28    4    4  ibg    ibg   vss
 Mbsink   n  28    4    4  pbias  ibg   vss
@@ -57,7 +57,7 @@ Minjb    p  5.76  4    8  pgb    pcmb  vdd
 ROWS = [
     ("vss", "D Mabrp*2 Mabp*2 Mabn*2 Mabn*2 Mabp*2 Mabp*2 Mabn*2 Mabn*2 Mabp*2 Mabrn*2 D"),
     ("vss", "D Mfixa*2 Mibg*2 Mbsink*2 Msub*2 Mfixa*2 Mtap*2 Mtan*2 Mfixa*2 Mbsink*2 Mibg*2 Mfixa*2 D"
-            " | D Mfixb*2 Mtbp*2 Mtbn*2 Mfixb*2 D | D Micg*2 Mvcn"),
+            " | D Mfixb*2 Mtbp*2 Mtbn*2 Mfixb*2 D | D Micg Mvcn"),
     ("vss", "D | Mbap Mban Mban Mbap | D Mbarp Mbarn D | Mbcp*2 | Mbcn*2 | Mbcr*2"
             " | Mcap Mcrp Mcrp Mcap | Mcan Mcrn Mcrn Mcan | Mcbp Mcrbp Mcrbp Mcbp | Mcbn Mcrbn Mcrbn Mcbn"),
     ("vdd", "D Mldb*2 Mlbp*2 Mlbn*2 Mlbn*2 Mlbp*2 Mldb*2 D | D Minjb*2 Minjb*2 Mcmb*2 Minjb*2 Minjb*2 D"),
@@ -384,7 +384,7 @@ def mim(canvas, x, y, side, strap):
 
 def strap_width(side):
     # Magic counts m4 over m3 inside the MIM as wiring too, so the straps stay narrow
-    return snap(min(2.0, 0.5 * side))
+    return snap(min(1.0, 0.5 * side))
 
 
 def center_out_slots(rows):
@@ -632,35 +632,35 @@ def array_geometry(names, fixed):
 
 
 def cap_array(canvas, x0, y0, columns, pitch, bars):
-    """Columns of MIM units; neighbours with one bottom net share an m3 plate. Returns
-    the m4 strap spans by net."""
-    spans = []
-    plates = []
+    """Columns of MIM units. Each unit has its own plate, and the plates of neighbouring
+    columns with one bottom net join along the columns' left edges and the bottom row,
+    away from the m4 straps. Returns the strap spans by net."""
+    spans, groups = [], []
     for index, column in enumerate(columns):
         x = x0 + index * pitch + (pitch - column["side"]) / 2
         half = strap_width(column["side"]) / 2
         span = (x + column["side"] / 2 - half, x + column["side"] / 2 + half)
         spans.append((column["top"], span))
+        first = y0 + (pitch - column["side"]) / 2
         for row in range(column["rows"]):
-            y = y0 + row * pitch + (pitch - column["side"]) / 2
+            y = first + row * pitch
             mim(canvas, x, y, column["side"], span)
-        box = [x - 0.14, y0 + (pitch - column["side"]) / 2 - 0.14, x + column["side"] + 0.14,
-               y0 + (column["rows"] - 1) * pitch + (pitch + column["side"]) / 2 + 0.14]
-        if plates and plates[-1][0] == column["bottom"]:
-            plate = plates[-1][1]
-            plate[0], plate[1] = min(plate[0], box[0]), min(plate[1], box[1])
-            plate[2], plate[3] = max(plate[2], box[2]), max(plate[3], box[3])
+            canvas.box(M3, x - 0.14, y - 0.14, x + column["side"] + 0.14, y + column["side"] + 0.14)
+        top = first + (column["rows"] - 1) * pitch + column["side"] + 0.14
+        canvas.box(M3, x - 0.14, first - 0.14, x + 0.86, top)
+        if groups and groups[-1][0] == column["bottom"]:
+            groups[-1][2] = x + 0.86
         else:
-            plates.append((column["bottom"], box))
-    for net, (x1, y1, x2, y2) in plates:
-        canvas.box(M3, x1, y1, x2, y2)
+            groups.append([column["bottom"], x - 0.14, x + 0.86, first - 0.14])
+    for net, x1, x2, y1 in groups:
+        canvas.box(M3, x1, y1, x2, y1 + 1.0)
         middle = (x1 + x2) / 2
         if net == "vss":
-            canvas.box(M3, middle - 1.0, RAIL_Y - 0.6, middle + 1.0, y1)
+            canvas.box(M3, middle - 1.0, RAIL_Y - 0.6, middle + 1.0, y1 + 1.0)
             canvas.cuts(VIA2, middle - 0.9, RAIL_Y - 0.5, middle + 0.9, RAIL_Y + 0.5, 0.2, 0.2)
         else:
             y_bar = bars[net]
-            canvas.box(M3, middle - 1.0, y_bar - 0.6, middle + 1.0, y1)
+            canvas.box(M3, middle - 1.0, y_bar - 0.6, middle + 1.0, y1 + 1.0)
             canvas.cuts(VIA3, middle - 0.9, y_bar - 0.5, middle + 0.9, y_bar + 0.5, 0.2, 0.2)
     return spans
 
