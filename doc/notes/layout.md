@@ -1,0 +1,106 @@
+# resonator1 layout
+
+resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 268 by 372 um, most of it capacitor.
+
+![resonator1 layout](../resonator1_layout.png)
+
+## Floorplan
+
+The capacitors fill the upper 290 um. The two trim ladders share two columns of 16 rows at a 17.48 um pitch, set by the largest a1 unit. Each row of the left column holds one a1 unit and the b1 unit of the same thermometer line, in the order a1 x plate, switch cell, a1 y plate, b1 x plate, switch cell, b1 y plate. The right column is the mirror image. The b1 integrating array (Cgbp, Cgbn) sits between the two columns and the a1 array (Cgap, Cgan, Ca) to the right of them.
+
+The top plates are joined by 1 um m4 straps over the centre of each capacitor column. Straps of x plates (a1p, b1p) run up to bars above the block and straps of y plates (a1n, b1n) down to bars below it. The b1 bars are the inner ones, and each drops to m3 at its left end to pass under the a1 straps. The four state nets then run down the left edge on m3, with a vss line between the a1 pair and the b1 pair to keep them apart. A vss rail on m2 under the capacitor block collects the ladder's tap rings and the grounded array plates.
+
+Each switch cell holds the switch (l = 0.15 um) with the pull-down (0.42/0.5 um) under it, their gates on one poly line, inside a p-tap ring that runs the full height of the column. The bottom plates reach the cell through m3 tabs and via stacks outside the ring. The t lines run on m2 along the bottom of each row, two tracks a row (one for each column), and are labelled at the left edge.
+
+The 42 transistors of the core sit in five rows under the capacitors, three NMOS rows and two PMOS rows, each in its own tap ring (p-tap to vss, n-tap in the row's n-well to vdd). Drain and source contacts go up on m1 to one m2 track a net above the row, and gate pads go down to tracks below it. Nets that leave a row land on m3 lines of a channel on the left.
+
+| Port | Layer | Where |
+|---|---|---|
+| a1p, a1n, b1p, b1n | m3 | lines along the left edge, labelled at their lower ends |
+| vdd, vss, icg, ibg | m3 | channel lines left of the device rows |
+| t1 to t31 | m2 | left edge, in the row of unit k |
+
+## Tables of the script
+
+Every size is read from tables at the top of the script, so a change of the schematic is an edit there.
+
+| Table | Contents | Source in netlist/resonator1.spice |
+|---|---|---|
+| `DEVICES` | type, w, l, number of fingers, drain, gate and source of each MOSFET | one line per MOSFET of `resonator1`; the finger count is the layout's own |
+| `ROWS` | supply and finger order of each device row | none |
+| `LADDER` | unit k: a1 side, a1 switch width, b1 side, b1 switch width | `side` and `wsw` of `Xua1_k` and `Xub1_k` |
+| `SWITCH_L`, `PULLDOWN_W`, `PULLDOWN_L` | switch length and pull-down size | `XMs` and `XMpd` of `resonator1_unit` |
+| `FIXED` | top net, bottom net, side and number of units of each integrating capacitor | `XCa`, `XCgap`, `XCgan`, `XCgbp`, `XCgbn` |
+| `A1_ARRAY`, `B1_ARRAY` | column order of the two arrays | none |
+| `PORTS` | port names | the `.subckt resonator1` line |
+
+A row pattern names each device's fingers (`Mabp*2` takes two), `D` is a dummy finger on the row's supply and `|` breaks the diffusion. Each finger is turned so that it shares its diffusion with its neighbour wherever their nets allow. To add a device, we add its line to `DEVICES` and its fingers to one pattern. The script stops if a device's fingers are not all placed, so a row cannot silently lose part of a device. A ladder unit is one line of `LADDER`, and the rows follow from the number of units. An integrating capacitor is one line of `FIXED` with its columns in one of the array lists. Its unit side is the schematic's side divided by the square root of the number of units, so the drawn area equals the schematic's.
+
+## Matching
+
+| Group | Pattern |
+|---|---|
+| b1-to-a1 class-AB pair (Mabp, Mabn, 2 um fingers) | replica, A B B A A B B A, replica, dummies at both ends |
+| a1 loads (Mlap, Mlan, 3.5 um fingers) | load diode, A B B A A B B A, load diode, dummies |
+| b1 loads (Mlbp, Mlbn, 2.25 um fingers) | load diode, A B B A, load diode, dummies |
+| a1-to-b1 pair (Mbap, Mban, 0.83 um fingers) | A B B A on one diffusion sharing the sources, dummies at both ends, replicas beside |
+| common-mode sense pairs | A B B A for each of the four pairs |
+| injection mirrors (Minja and Mcma, Minjb and Mcmb) | I I M I I with dummies |
+| ibg mirror | the large copies on both sides of Mibg and Mbsink, dummies |
+
+The dummies have gate, source and drain on the row's supply, and LVS drops them.
+
+The thermometer code fills the ladder slots from the middle of the two columns outward, alternating columns (unit 1 left of centre, unit 2 right, and so on), so the switched capacitance stays centred at every code. The units grow by 0.95% in side (1.9% in area) from one code to the next, exactly as the table gives them. Every unit has its p-side and n-side capacitor in the same row on either side of its switch, so the two halves see the same gradient. The integrating arrays are symmetric about their centres (Cgap, Cgan, Ca, Ca, Cgan, Cgap and Cgbp, Cgbn, Cgbn, Cgbp), so Cgap and Cgan share one centroid. Each array unit has its own plate, and the plates join along the columns' left edges, away from the straps.
+
+## Layout fault
+
+`tests/faults/ladder_gate_open.patch` leaves out the via from each switch cell's gate metal to its t track. The drawing stays DRC clean, but every switch and pull-down gate floats. `signoff run signoff/resonator1.toml` rebuilds the GDS with `make layout` in a patched copy, and the lvs check catches it (238 nets in the layout against 176 in the schematic, every t port short of four gates).
+
+## Results
+
+All figures are from `signoff run signoff/resonator1.toml -j 2` and `signoff sim` runs on 2026-12-20. The rest of the modulator is the bench's fixture and stays schematic.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS, Magic and netgen | 295 devices and 39 ports match |
+| Extracted wiring | 2781 fF in all |
+
+| Net | Wiring (fF) | To vss | Largest other |
+|---|---|---|---|
+| a1p | 410 | 214 | a1n 71 |
+| a1n | 397 | 215 | a1p 71 |
+| b1p | 279 | 177 | b1n 30 |
+| b1n | 239 | 145 | b1p 30 |
+
+The couplings between the a1 and b1 nets are 1 to 5.5 fF each.
+
+Q and trim code from the resonator bench (`python3 bench/resonator.py resonator1`):
+
+| Corner | Schematic code | Schematic Q | Extracted code | Extracted Q |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 15 | +275.1 | 7 | -87.7 |
+| ss, -40 C, 1.62 V, res and cap high | 3 | -29.8 | none | not measured |
+| ff, 85 C, 1.98 V, res and cap low | 29 | +100.3 | 23 | +97.4 |
+
+The schematic figures are from `signoff sim signoff/resonator1.toml resonator1 --schematic` at each corner with the netlists of this commit (no b1 wire load). At ss the extracted resonator1 sits 10.5% below fs/4 with every unit off, so the trim search stops at code 0 and the bench gives no Q. The row stays in signoff/pending.
+
+## Failures met
+
+**Cuts off the grid.** Cut arrays centred on an odd half-grid point were snapped corner by corner, so some cuts came out 0.165 or 0.175 um wide and 0.165 um apart. KLayout and Magic reported licon and mcon spacing in the 0.875 um rows and 264 via3 cuts of the wrong size in the arrays. The script now puts each array's origin on the 5 nm grid and keeps every size exact.
+
+**Enclosures.** The via stacks at the ladder plates had 0.055 um of m1 around via1 on every side, short of the 0.085 um needed on one pair (124 errors), the tap rings' end licons had no li overlap along the ring, and the channel lines stopped 0.3 um past their last via. The stack pads, ring licons and line ends were enlarged.
+
+**Straps counted as wiring.** With 6 um top-plate straps, Magic extracted 280 fF from a1p to the ladder's bottom plates and 164 fF from a1p to a1n, because it counts m4 over m3 inside the MIM as wiring as well. The straps are 1 um now, which brought a1p from 838 fF to 410 fF.
+
+**a1 next to b1.** The first channel put the a1p and b1p lines side by side for 340 um, which gave 34 fF from a1p to b1p. A vss line now runs between the a1 lines and the b1 lines, and the four cross couplings are 1 to 5.5 fF.
+
+**Plates under the straps.** One plate under each whole array put the b1 straps over vss m3 between the units. Unit plates joined at the column edges cut b1p from 315 fF to 279 fF.
+
+**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic and its Q turns negative, and at ss its centre falls out of the ladder's reach. Most of the shift is the b1 wiring (0.24 to 0.28 pF a side against 2.26 pF at code 0), and the rest is the finger widths of the drawn devices, which fall in other model bins than the schematic's single fingers. The runs of `bench/dev/res1_fingers.py` (tt, codes 7 and 15) separate the causes:
+
+| Netlist | Centre at code 7 (MHz) | Q at code 7 | Centre at code 15 (MHz) | Q at code 15 |
+|---|---|---|---|---|
+| schematic | 2.872 | -256.4 | 2.465 | +299.1 |
+
+The schematic's Q itself changes sign between codes 7 and 15, so its net phase at fs/4 is within about 0.4% of zero and any of these moves flips it. This cannot be fixed in the layout. The schematic needs room for the drawn fingers and about 0.3 pF of wiring on each state node in its ladder range and phase budget, and its sizes should give the finger widths that the layout draws.
