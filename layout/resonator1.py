@@ -520,7 +520,7 @@ def draw(canvas, devices, units, fixed):
     for k, (column, row) in zip(sorted(units), center_out_slots(rows)):
         slots[column][row] = k
     track_y = {k: (1.0 if column == 0 else 1.6) for column in (0, 1) for k in slots[column].values() if k}
-    b1_columns, b1_side, b1_pitch = array_geometry(B1_ARRAY, fixed)
+    b1_columns, _, b1_pitch = array_geometry(B1_ARRAY, fixed)
     x_left = x_ladder
     x_b1 = x_left + column_width
     x_right = x_b1 + len(B1_ARRAY) * b1_pitch
@@ -554,7 +554,7 @@ def draw(canvas, devices, units, fixed):
     # integrating capacitor arrays
     height = rows * pitch
     bars = {"b1p": height + 2.5, "a1p": height + 7.5, "b1n": -2.5, "a1n": -7.5}
-    a1_columns, a1_side, a1_pitch = array_geometry(A1_ARRAY, fixed)
+    a1_columns, _, a1_pitch = array_geometry(A1_ARRAY, fixed)
     for x0, columns, cap_pitch in ((x_b1, b1_columns, b1_pitch), (x_a1, a1_columns, a1_pitch)):
         y0 = (height - max(c["rows"] for c in columns) * cap_pitch) / 2
         spans = cap_array(canvas, x0, y0, columns, cap_pitch, bars)

@@ -19,8 +19,8 @@ from design import trim_search  # noqa: E402
 
 GROUPS = {
     "a1_to_b1_pair": ["Mbap", "Mban"],
-    "icg_and_cmfb": ["Micg", "Mcap", "Mcrp", "Mcan", "Mcrn", "Mcbp", "Mcrbp", "Mcbn", "Mcrbn",
-                     "Mcma", "Minja", "Mcmb", "Minjb"],
+    "common_mode_loops": ["Mcap", "Mcrp", "Mcan", "Mcrn", "Mcbp", "Mcrbp", "Mcbn", "Mcrbn",
+                          "Mcma", "Minja", "Mcmb", "Minjb"],
     "loads": ["Mlap", "Mlan", "Mlda", "Mldb", "Mlbp", "Mlbn"],
     "class_ab_mirrors_cascodes": ["Mabp", "Mabn", "Mabrp", "Mabrn", "Mibg", "Mbsink", "Mfixa", "Mfixb",
                                   "Msub", "Mtap", "Mtan", "Mtbp", "Mtbn", "Mbcp", "Mbcn", "Mbcr",

@@ -91,16 +91,22 @@ The schematic figures are from `signoff sim signoff/resonator1.toml resonator1 -
 
 **Enclosures.** The via stacks at the ladder plates had 0.055 um of m1 around via1 on every side, short of the 0.085 um needed on one pair (124 errors), the tap rings' end licons had no li overlap along the ring, and the channel lines stopped 0.3 um past their last via. The stack pads, ring licons and line ends were enlarged.
 
-**Straps counted as wiring.** With 6 um top-plate straps, Magic extracted 280 fF from a1p to the ladder's bottom plates and 164 fF from a1p to a1n, because it counts m4 over m3 inside the MIM as wiring as well. The straps are 1 um now, which brought a1p from 838 fF to 410 fF.
+**Straps counted as wiring.** With 6 um top-plate straps, Magic extracted 280 fF from a1p to the ladder's bottom plates and 164 fF from a1p to a1n, because it counts m4 over m3 inside the MIM as wiring as well. With 2 um straps a1p fell from 838 fF to 492 fF, and with 1 um straps and the unit plates below to 410 fF.
 
 **a1 next to b1.** The first channel put the a1p and b1p lines side by side for 340 um, which gave 34 fF from a1p to b1p. A vss line now runs between the a1 lines and the b1 lines, and the four cross couplings are 1 to 5.5 fF.
 
 **Plates under the straps.** One plate under each whole array put the b1 straps over vss m3 between the units. Unit plates joined at the column edges cut b1p from 315 fF to 279 fF.
 
-**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic and its Q turns negative, and at ss its centre falls out of the ladder's reach. Most of the shift is the b1 wiring (0.24 to 0.28 pF a side against 2.26 pF at code 0), and the rest is the finger widths of the drawn devices, which fall in other model bins than the schematic's single fingers. The runs of `bench/dev/res1_fingers.py` (tt, codes 7 and 15) separate the causes:
+**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn finger widths fall in other model bins than the schematic's single wide fingers, which changes the operating point and the excess phase. `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
 
-| Netlist | Centre at code 7 (MHz) | Q at code 7 | Centre at code 15 (MHz) | Q at code 15 |
+| Netlist | Centre, code 7 (MHz) | Q, code 7 | Centre, code 15 (MHz) | Q, code 15 |
 |---|---|---|---|---|
-| schematic | 2.872 | -256.4 | 2.465 | +299.1 |
+| schematic | 2.911 | -284.2 | 2.498 | +275.1 |
+| schematic, a1-to-b1 pair in 0.83 um fingers | 2.883 | -106.8 | 2.475 | -130.8 |
+| schematic, common-mode sense and injection devices split | 2.813 | +81.5 | 2.412 | +76.0 |
+| schematic, a1 and b1 loads split | 2.910 | -282.2 | 2.498 | +284.9 |
+| schematic, class-AB pair, mirrors and cascodes split | 2.883 | -75.1 | 2.476 | -82.7 |
+| extracted without its wiring capacitors | 2.728 | -57.5 | 2.349 | -62.5 |
+| extracted | 2.511 | -87.7 | 2.190 | -78.4 |
 
-The schematic's Q itself changes sign between codes 7 and 15, so its net phase at fs/4 is within about 0.4% of zero and any of these moves flips it. This cannot be fixed in the layout. The schematic needs room for the drawn fingers and about 0.3 pF of wiring on each state node in its ladder range and phase budget, and its sizes should give the finger widths that the layout draws.
+The schematic's own Q changes sign between codes 7 and 15, so its net phase at the centre (1/Q) is within about 0.4% of zero, while three of the four groups move 1/Q by 1.0% to 1.6%. The common-mode devices also lower the centre by 3.4%. None of this can be taken out in the layout, since a matched pair needs at least two fingers each. The schematic needs its devices sized as the fingers that are drawn (a row of `DEVICES` gives them), room for about 0.3 pF of wiring on each state node in its ladder range, and a phase budget that holds Q positive against both.
