@@ -6,7 +6,7 @@ import os
 
 import klayout.db as db
 
-# devices: type, w, l, fingers, drain, gate, source (n: bulk vss, p: pfet_01v8_lvt, bulk vdd)
+# devices: type, w, l, fingers, drain, gate, source (n: nfet_01v8 on vss, p: pfet_01v8_lvt on vdd)
 DEVICES = """
 Micg     n  1.24  4    1  icg    icg   vss
 Msub     n  14    4    2  icg    ibg   vss
@@ -114,7 +114,8 @@ Cgbn  b1n  vss  28.61  8
 A1_ARRAY = ["Cgap", "Cgan", "Ca", "Ca", "Cgan", "Cgap"]
 B1_ARRAY = ["Cgbp", "Cgbn", "Cgbn", "Cgbp"]
 
-PORTS = ["vdd", "vss", "icg", "ibg"] + [f"t{k}" for k in range(1, 32)] + ["a1p", "a1n", "b1p", "b1n"]
+PORTS = ["vdd", "vss", "icg", "ibg"] + [f"t{line.split()[0]}" for line in LADDER.split("\n") if line.strip()] \
+    + ["a1p", "a1n", "b1p", "b1n"]
 
 # layers (GDS layer, datatype)
 NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
