@@ -58,7 +58,7 @@ The thermometer code fills the ladder slots from the middle of the two columns o
 
 ## Results
 
-All figures are from `signoff run signoff/resonator1.toml -j 2` and `signoff sim` runs on 2026-12-20. The rest of the modulator is the bench's fixture and stays schematic.
+All figures are from `signoff run signoff/resonator1.toml -j 2` and `signoff sim` runs on 2026-12-20. The rest of the modulator is the bench's fixture and stays schematic. The whole run took 7 min 29 s on two cores of a shared machine (DRC 32 s, LVS 8 s, extraction 8 s, the Q bench at three corners 439 s, the fault 7 s), and its verdict was SIGNOFF OPEN with the Q row listed in signoff/pending.
 
 | Check | Result |
 |---|---|
@@ -84,6 +84,8 @@ Q and trim code from the resonator bench (`python3 bench/resonator.py resonator1
 | ff, 85 C, 1.98 V, res and cap low | 29 | +100.3 | 23 | +97.4 |
 
 The schematic figures are from `signoff sim signoff/resonator1.toml resonator1 --schematic` at each corner with the netlists of this commit (no b1 wire load). At ss the extracted resonator1 sits 10.5% below fs/4 with every unit off, so the trim search stops at code 0 and the bench gives no Q. The row stays in signoff/pending.
+
+signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`signoff sim signoff/midnotch.toml resonator1 --corner tt_027C_1v80` runs the netlist that Magic wrote). In the whole modulator at tt (`signoff sim signoff/midnotch.toml modulator --corner tt_027C_1v80`, resonator1 at code 7) the -6 dBFS tone reads 0.37 dB low, the largest state is 0.519 V and the power 0.878 mW, so tone_typical, swing_typical and power still hold there. At ss the benches of that configuration that trim resonator1 (modulator, resonator1, resonator2 and noise) use the same trim search, which stops at code 0 as above.
 
 ## Failures met
 
