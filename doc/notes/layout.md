@@ -6,9 +6,9 @@ resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draw
 
 ## Floorplan
 
-The capacitors fill the upper 290 um. The two trim ladders share two columns of 16 rows at a 17.48 um pitch, set by the largest a1 unit. Each row of the left column holds one a1 unit and the b1 unit of the same thermometer line, in the order a1 x plate, switch cell, a1 y plate, b1 x plate, switch cell, b1 y plate. The right column is the mirror image. The b1 integrating array (Cgbp, Cgbn) sits between the two columns and the a1 array (Cgap, Cgan, Ca) to the right of them.
+The capacitors fill the upper 300 um. The two trim ladders share two columns of 16 rows at a 17.48 um pitch, set by the largest a1 unit. Each row of the left column holds one a1 unit and the b1 unit of the same thermometer line, in the order a1 p-side capacitor (top plate a1p, bottom plate x), switch cell, a1 n-side capacitor (a1n, y), then the same for b1. The right column is the mirror image. The b1 integrating array (Cgbp, Cgbn) sits between the two columns and the a1 array (Cgap, Cgan, Ca) to the right of them.
 
-The top plates are joined by 1 um m4 straps over the centre of each capacitor column. Straps of x plates (a1p, b1p) run up to bars above the block and straps of y plates (a1n, b1n) down to bars below it. The b1 bars are the inner ones, and each drops to m3 at its left end to pass under the a1 straps. The four state nets then run down the left edge on m3, with a vss line between the a1 pair and the b1 pair to keep them apart. A vss rail on m2 under the capacitor block collects the ladder's tap rings and the grounded array plates.
+The top plates are joined by 1 um m4 straps over the centre of each capacitor column. Straps of the p-side nets (a1p, b1p) run up to bars above the block and those of the n-side nets (a1n, b1n) down to bars below it. The b1 bars are the inner ones, and each drops to m3 at its left end to pass under the a1 straps. The four state nets then run down the left edge on m3, with a vss line between the a1 pair and the b1 pair to keep them apart. A vss rail on m2 under the capacitor block collects the ladder's tap rings and the grounded array plates.
 
 Each switch cell holds the switch (l = 0.15 um) with the pull-down (0.42/0.5 um) under it, their gates on one poly line, inside a p-tap ring that runs the full height of the column. The bottom plates reach the cell through m3 tabs and via stacks outside the ring. The t lines run on m2 along the bottom of each row, two tracks a row (one for each column), and are labelled at the left edge.
 
@@ -46,7 +46,7 @@ A row pattern names each device's fingers (`Mabp*2` takes two), `D` is a dummy f
 | a1-to-b1 pair (Mbap, Mban, 0.83 um fingers) | A B B A on one diffusion sharing the sources, dummies at both ends, replicas beside |
 | common-mode sense pairs | A B B A for each of the four pairs |
 | injection mirrors (Minja and Mcma, Minjb and Mcmb) | I I M I I with dummies |
-| ibg mirror | the large copies on both sides of Mibg and Mbsink, dummies |
+| ibg mirror | Mibg and Mbsink on both sides of the row's centre, Mtap and Mtan in the middle, Mfixa spread over the row, dummies |
 
 The dummies have gate, source and drain on the row's supply, and LVS drops them.
 
@@ -97,9 +97,9 @@ signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`si
 
 **a1 next to b1.** The first channel put the a1p and b1p lines side by side for 340 um, which gave 34 fF from a1p to b1p. A vss line now runs between the a1 lines and the b1 lines, and the four cross couplings are 1 to 5.5 fF.
 
-**Plates under the straps.** One plate under each whole array put the b1 straps over vss m3 between the units. Unit plates joined at the column edges cut b1p from 315 fF to 279 fF.
+**Plates under the straps.** One plate under each whole array put the b1 straps over vss m3 between the units. Unit plates joined at the column edges, together with the 1 um straps, cut b1p from 315 fF to 279 fF.
 
-**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn finger widths fall in other model bins than the schematic's single wide fingers, which changes the operating point and the excess phase. `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
+**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn fingers are narrower than the schematic's single wide devices, which the models give other parameters (two 0.83 um fingers of Mbap carry 5% less current than one 1.66 um finger at the same bias). `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
 
 | Netlist | Centre, code 7 (MHz) | Q, code 7 | Centre, code 15 (MHz) | Q, code 15 |
 |---|---|---|---|---|
