@@ -99,7 +99,7 @@ signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`si
 
 **Plates under the straps.** One plate under each whole array put the b1 straps over vss m3 between the units. Unit plates joined at the column edges, together with the 1 um straps, cut b1p from 315 fF to 279 fF.
 
-**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn fingers are narrower than the schematic's single wide devices, which the models give other parameters (two 0.83 um fingers of Mbap carry 5% less current than one 1.66 um finger at the same bias). `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
+**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn fingers are narrower than the schematic's single wide devices, which the models give other parameters (two 0.83 um fingers of Mbap carry 5.5% less current than one 1.66 um finger at 0.8 V on the gate and 0.4 V on the drain, `bench/dev/res1_finger_width.sp` at tt). `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
 
 | Netlist | Centre, code 7 (MHz) | Q, code 7 | Centre, code 15 (MHz) | Q, code 15 |
 |---|---|---|---|---|
