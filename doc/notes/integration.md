@@ -11,3 +11,28 @@ These are the failures met when the blocks were first put together in `netlist/m
 **Bisection state lost between analyses.** ngspice keeps a `let` vector in the plot of the analysis that was current when it was made, so the search bounds vanished after the first AC run. The bounds are shell variables now.
 
 **Tone run past its time-out.** With a 0.5 ns step ceiling the 320-clock run needed 6,600 time points for its first 3 us, about 31 minutes for the whole run, and the bench timed out at 40 minutes. With a 2 ns ceiling and the truncation-error control left to refine the clock edges, it takes about 28 minutes at typical and returns the tone within 0.5 dB.
+
+## Tone run time
+
+The 320-clock run spends most of its time evaluating devices: with ngspice's defaults (reltol 1e-3, a 2 ns step ceiling from the print step) `rusage all` gave 29,836 time points, 120,481 iterations and 742 s of analysis, 576 s of it in matrix loads, on the first circuit at tt with codes 15 and 14. Parsing and subcircuit expansion take another 44 s. The modulator bench now sets a 10 ns step ceiling, so the step between clock edges is set by truncation error alone, and `option bypass=1`, which skips devices whose terminal voltages have not moved. Both settings were run side by side on one loaded machine (scratch decks of the tone run, 2026-12-20):
+
+| Deck | Time points | Iterations | Wall time (s) | Tone error (dB) | Swing (V) |
+|---|---|---|---|---|---|
+| defaults | 29,836 | 120,481 | 778 | 0.929 | 0.465 |
+| 10 ns ceiling, bypass (the bench now) | 18,153 | 87,636 | 482 | 0.868 | 0.424 |
+| reltol 1e-4, 1 ns ceiling (reference, run apart) | 77,957 | 282,638 | about 2,900 | 0.845 | 0.433 |
+
+That is 1.6 times faster, not the factor of two we aimed for. Runs whose only difference is numerical put their bits apart within the first 30 clocks, after which the two bitstreams are different, equally valid sequences. Across such runs the tone error scatters by about 0.1 dB and the swing by about 25 mV, so a move of 0.05 dB or 5 mV cannot be told from that scatter. The default settings sit 0.085 dB and 32 mV from the tight reference, and the new ones 0.024 dB and 9 mV.
+
+Other settings were tried on the same deck and dropped:
+
+| Setting, on top of the 10 ns ceiling | Tone error (dB) | Swing (V) | Why dropped |
+|---|---|---|---|
+| none (10 ns ceiling alone) | 0.782 | 0.471 | 1.25 times faster only |
+| reltol 2e-3 | 1.419 | 0.537 | 0.57 dB and 104 mV from the reference |
+| trtol 14 | 0.867 | 0.523 | swing 90 mV from the reference |
+| bypass and trtol 14 | 1.526 | 0.528 | 0.68 dB and 95 mV from the reference |
+| gear integration | 0.887 | 0.460 | more time points than the default |
+| bypass, vntol 1e-5, abstol 1e-11 | 0.973 | 0.446 | no fewer iterations than bypass alone |
+| bypass, 20 ns ceiling | 0.722 | 0.603 | swing 170 mV from the reference |
+
