@@ -107,9 +107,10 @@ def main():
     parser.add_argument("--bench", action="append", choices=sorted(FIGURES))
     args = parser.parse_args()
     benches = args.bench or sorted(FIGURES)
-    work = [(bench, corner) for bench in benches for corner in CORNERS]
+    # signoff empties a bench's run folder when it starts, so one bench's corners run in turn
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job), work))
+        per_bench = pool.map(lambda bench: [run(bench, corner) for corner in CORNERS], benches)
+        results = [result for group in per_bench for result in group]
     write_note(results)
     failed = [r for r in results if r[3] != "met"]
     for bench, corner, _, outcome in results:

@@ -34,10 +34,12 @@ xdac4 vdd vss ibg_d4 dout doutb b2n b2p dac iout=0.035u
 xcmp vdd vss ibg_cmp clk b2p b2n dout doutb comparator
 
 * wire loads
-* resonator1 is simulated from its extracted layout, so b1 carries no estimate. The a1
-* loads stay for the top-level wiring from resonator1 to gm_input, dac1 and resonator2.
+* The drawn resonator1 extracts 0.24 to 0.28 pF on each b1 net, against the 30 fF estimate
+* here; the estimate stays until the schematic is redesigned to take the drawn wiring.
 cw_a1p a1p vss 50f
 cw_a1n a1n vss 50f
+cw_b1p b1p vss 30f
+cw_b1n b1n vss 30f
 cw_a2p a2p vss 30f
 cw_a2n a2n vss 30f
 cw_b2p b2p vss 40f
