@@ -4,7 +4,7 @@ PYTHON ?= python3
 # the layout script needs the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all gmid layout layout-picture test check signoff tone crossed clean
+.PHONY: all gmid layout layout-picture test check signoff tone crossed noise-table headroom clean
 
 all: gmid layout
 
@@ -32,6 +32,13 @@ tone: layout
 # every block's short bench at the crossed corners, outside sign-off; writes doc/notes/crossed_corners.md
 crossed:
 	$(PYTHON) design/crossed.py --jobs 4
+
+noise-table:
+	$(PYTHON) design/noise_table.py
+
+headroom:
+	signoff sim bench/headroom/headroom.toml headroom --corner ss_n40C_1v62 -j 1 --out build/headroom
+	@cat build/headroom/spec/headroom/ss_n40C_1v62/headroom.md
 
 clean:
 	rm -rf build
