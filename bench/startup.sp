@@ -11,29 +11,49 @@ XM diode diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 
 vfast vdd_fast 0 pwl(0 0 1u {vdd})
 Xfast vdd_fast 0 f_icg_in f_icg_r1 f_icg_r2 f_ibg_r1 f_ibg_r2 f_ibg_d1 f_ibg_d2 f_ibg_d3 f_ibg_d4 f_ibg_cmp bias
 Xfast_icg f_icg_in startup_load
-Xfast_ibg f_ibg_d1 startup_load
+Xfast_ibg f_ibg_cmp startup_load
 Xfast_l2 f_icg_r1 startup_load
 Xfast_l3 f_icg_r2 startup_load
 Xfast_l4 f_ibg_r1 startup_load
 Xfast_l5 f_ibg_r2 startup_load
-Xfast_l6 f_ibg_d2 startup_load
-Xfast_l7 f_ibg_d3 startup_load
-Xfast_l8 f_ibg_d4 startup_load
-Xfast_l9 f_ibg_cmp startup_load
+
+* the DAC cells on their filtered reference lines, bit high, outputs held at the a1 common mode
+Xfast_d1 vdd_fast 0 f_ibg_d1 vdd_fast 0 f_d1p f_d1n dac iout=36u
+vfast_d1p f_d1p 0 0.8
+vfast_d1n f_d1n 0 0.8
+Xfast_d2 vdd_fast 0 f_ibg_d2 vdd_fast 0 f_d2p f_d2n dac iout=0.178u
+vfast_d2p f_d2p 0 0.8
+vfast_d2n f_d2n 0 0.8
+Xfast_d3 vdd_fast 0 f_ibg_d3 vdd_fast 0 f_d3p f_d3n dac iout=2.53u
+vfast_d3p f_d3p 0 0.8
+vfast_d3n f_d3n 0 0.8
+Xfast_d4 vdd_fast 0 f_ibg_d4 vdd_fast 0 f_d4p f_d4n dac iout=0.035u
+vfast_d4p f_d4p 0 0.8
+vfast_d4n f_d4n 0 0.8
 
 * full bias, 10 us ramp
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
 Xslow vdd_slow 0 s_icg_in s_icg_r1 s_icg_r2 s_ibg_r1 s_ibg_r2 s_ibg_d1 s_ibg_d2 s_ibg_d3 s_ibg_d4 s_ibg_cmp bias
 Xslow_icg s_icg_in startup_load
-Xslow_ibg s_ibg_d1 startup_load
+Xslow_ibg s_ibg_cmp startup_load
 Xslow_l2 s_icg_r1 startup_load
 Xslow_l3 s_icg_r2 startup_load
 Xslow_l4 s_ibg_r1 startup_load
 Xslow_l5 s_ibg_r2 startup_load
-Xslow_l6 s_ibg_d2 startup_load
-Xslow_l7 s_ibg_d3 startup_load
-Xslow_l8 s_ibg_d4 startup_load
-Xslow_l9 s_ibg_cmp startup_load
+
+* the DAC cells on their filtered reference lines, bit high, outputs held at the a1 common mode
+Xslow_d1 vdd_slow 0 s_ibg_d1 vdd_slow 0 s_d1p s_d1n dac iout=36u
+vslow_d1p s_d1p 0 0.8
+vslow_d1n s_d1n 0 0.8
+Xslow_d2 vdd_slow 0 s_ibg_d2 vdd_slow 0 s_d2p s_d2n dac iout=0.178u
+vslow_d2p s_d2p 0 0.8
+vslow_d2n s_d2n 0 0.8
+Xslow_d3 vdd_slow 0 s_ibg_d3 vdd_slow 0 s_d3p s_d3n dac iout=2.53u
+vslow_d3p s_d3p 0 0.8
+vslow_d3n s_d3n 0 0.8
+Xslow_d4 vdd_slow 0 s_ibg_d4 vdd_slow 0 s_d4p s_d4n dac iout=0.035u
+vslow_d4p s_d4p 0 0.8
+vslow_d4n s_d4n 0 0.8
 
 * reference: start-up legs cut, steady supply, nodeset on the running state
 vref vdd_ref 0 {vdd}
@@ -63,6 +83,7 @@ vrs rs 0 1
 XRS rs 0 0 sky130_fd_pr__res_high_po w=1 l=98
 
 .save i(v.xfast_icg.vmeter) i(v.xfast_ibg.vmeter) v(xfast.va)
+.save i(vfast_d1p) i(vfast_d1n) i(vslow_d1p) i(vslow_d1n) i(vfast_d2p) i(vfast_d2n) i(vslow_d2p) i(vslow_d2n) i(vfast_d3p) i(vfast_d3n) i(vslow_d3p) i(vslow_d3n) i(vfast_d4p) i(vfast_d4n) i(vslow_d4p) i(vslow_d4n)
 .save i(v.xslow_icg.vmeter) i(v.xslow_ibg.vmeter) v(xslow.va)
 .save i(v.xref_icg.vmeter) i(v.xref_ibg.vmeter) v(r_va) i(vr2) i(vrs)
 .save @m.xref_core.xm1.msky130_fd_pr__nfet_01v8[gm]
@@ -125,6 +146,17 @@ foreach ramp fast slow
   let ratio = (f_va + 1)*$k_ok
   echo "ratio = $&ratio"
   unlet core bgi bgv core_err ibg_err va_err t_core t_ibg t_va f_core f_ibg f_va settle ratio
+  * Each DAC's steered current settles through its reference filter; it is judged against its own
+  * value at the end of the run, because a DAC is no self-biased loop.
+  foreach cell 1 2 3 4
+    let steer = i(v{$ramp}_d{$cell}n) - i(v{$ramp}_d{$cell}p)
+    meas tran f_steer find steer at=39.9u
+    let steer_err = abs(steer/f_steer - 1)
+    meas tran t_steer when steer_err=0.02 cross=last
+    let settle = t_steer*1e6
+    echo "settle_us = $&settle"
+    unlet steer steer_err f_steer t_steer settle
+  end
 end
 .endc
 .end

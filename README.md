@@ -59,7 +59,7 @@ Set-up on a fresh machine with the tools below (Debian, as root):
     apt-get update && apt-get install -y make patch rsync
     python3 -m pip install -r requirements.txt
 
-The main job, the -6 dBFS tone through the whole transistor-level modulator at typical (about half an hour):
+The main job, the -6 dBFS tone through the whole transistor-level modulator at typical (about 10 minutes on an idle core):
 
     make tone
 
@@ -67,21 +67,29 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
 
     make check
 
-`make gmid` writes the gm/ID tables that the netlists' sizes cite (build/gmid/).
-`bash .ci/run` is what CI runs; on 8 cores it took 1832 s (30.5 minutes) on 2026-12-20, almost all of it in `signoff run`, whose longest pole is the 320-clock tone run at each corner.
+| Target | What it does |
+|---|---|
+| `make gmid` | writes the gm/ID tables that the netlists' sizes cite (build/gmid/) |
+| `make layout` | draws resonator1 into build/gds/resonator1.gds (never committed); `make layout-picture` also redraws doc/resonator1_layout.png |
+| `make noise-table` | runs the loop-open noise deck at tt and at ss with 85 C and writes the per-device table into doc/notes/noise.md |
+| `make headroom` | the operating point at ss, -40 C, 1.62 V with 0.3 V held differentially on every state, with every device's Vds - Vdsat |
+| `make crossed` | every block's short bench at six crossed corners outside sign-off, written to doc/notes/crossed_corners.md |
+
+`bash .ci/run` is what CI runs. Its wall time on 8 cores is given under Results.
 
 ## Tools
 
-ngspice 45, Python 3 with numpy, scipy, matplotlib and pytest, GNU make and patch, the SKY130 kit under `$PDK_ROOT` (sky130A, combined device models), and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`, which CI prints.
+ngspice 45, Python 3 with numpy, scipy, matplotlib and pytest, GNU make and patch, the SKY130 kit under `$PDK_ROOT` (sky130A, combined device models), KLayout with its Python module (`$PYTHON_EXE`) for the layout script, Magic and Netgen for the drawn block's checks, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file, `midnotch.spice` on top |
-| bench/ | sign-off benches (command benches in Python, decks), fixtures, and the blocks' own development decks under `bench/dev/` |
-| design/ | gm/ID table generator, loop solver, trim search, loop retuning and plotting scripts |
+| layout/ | resonator1's layout script |
+| bench/ | sign-off benches (command benches in Python, decks), fixtures, the configurations of the crossed corners and the headroom point, and the blocks' own development decks under `bench/dev/` |
+| design/ | gm/ID table generator, loop solver, trim search, loop retuning, noise table, crossed-corner runner and plotting scripts |
 | model/ | the shared test tone, the demodulator and the ideal loop |
-| signoff/ | the sign-off configuration, the copy of the locked limits, the pending list |
+| signoff/ | the sign-off configurations (the modulator, and resonator1 drawn), the copy of the locked limits, the pending list |
 | tests/ | pytest, planted faults in `tests/faults/` |
-| doc/ | the design review table and the design notes of every block |
+| doc/ | the design review table, the design notes of every block and the layout picture |
