@@ -36,3 +36,15 @@ Other settings were tried on the same deck and dropped:
 | bypass, vntol 1e-5, abstol 1e-11 | 0.973 | 0.446 | no fewer iterations than bypass alone |
 | bypass, 20 ns ceiling | 0.722 | 0.603 | swing 170 mV from the reference |
 
+
+## Headroom at ss, -40 C, 1.62 V
+
+`make headroom` holds 0.3 V differentially on a1, b1, a2 and b2 (floating sources, so the common-mode loops still set the common modes) and lists Vds - Vdsat of every transistor, for both signs of the hold. On the circuit of this release (schematic, 2026-12-20, trim codes 15 and 15) it found 12 devices in triode and 10 within 50 mV of it:
+
+| Devices | Vds - Vdsat | Cause |
+|---|---|---|
+| resonator2's pairs and their replicas (xmbap, xmban, xmabp, xmabn, xmbarp/n, xmabrp/n) | -76 to -32 mV | the pairs run at Vdsat near 0.34 V under a cascode whose gate leaves their drains near 0.27 V at -40 C |
+| resonator1's common-mode tails (xmtap, xmtan, xmtbp, xmtbn) | -6 to +34 mV | 0.06 V across 1 to 2 uA tails under sense pairs whose gates sit at the state |
+| resonator2's common-mode tails, gm_input's output sinks (xmn4, xmn6) | +3 to +16 mV | at the edge |
+
+The states held their common modes (a1 0.665 V, b1 0.859 V, a2 0.917 V, b2 0.901 V), and the tone run at this corner still returns the tone (modulator bench), but resonator2's pairs in triode set its gm by mobility, which is one cause of its drift and Q at -40 C (resonator notes).
