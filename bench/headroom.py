@@ -22,8 +22,8 @@ NOT_JUDGED = (r"^xdut\.xcmp\.", r"^xdut\.xdec\d\.", r"\.xstartcore\.", r"\.xstar
 SWITCH_L_M = 0.2e-6
 
 METHOD = ("Each state is held by a floating 0.3 V source between its p and n sides, so the common-mode "
-          "loops still set the common modes. The clock is held low and the operating point comes from a "
-          "supply ramp, as in the resonator fixture; both signs of the hold are run, with trim codes 15 and 15.")
+          "loops still set the common modes. The clock is held low and the latch is pushed to a valid bit, "
+          "as in the resonator fixture; both signs of the hold are run, with trim codes 15 and 15.")
 
 
 def transistors(cells):
@@ -52,7 +52,7 @@ def deck(header, cells, devices, sign):
     if sign:
         for state in STATES:
             lines.append(f"vhold_{state} xdut.{state}p xdut.{state}n dc {sign * HOLD_V}")
-    lines += [".control", "set num_threads=1", trim_search.POWER_UP, *trim_search.LATCH_CHECK]
+    lines += [".control", "set num_threads=1", *trim_search.LATCH_CHECK]
     for state in STATES:
         lines.append(f"let cm_{state} = (v(xdut.{state}p) + v(xdut.{state}n)) / 2")
         lines.append(f"let dm_{state} = v(xdut.{state}p) - v(xdut.{state}n)")

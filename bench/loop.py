@@ -44,7 +44,7 @@ def coupling_deck(header, netlist, codes, drive, common_modes):
         amplitude = 1 if state == drive else 0
         for side, sign in (("p", 1), ("n", -1)):
             lines.append(f"vh_{state}{side} xdut.{state}{side} 0 dc {{cm_{state}{side}}} ac {0.5 * sign * amplitude}")
-    lines += [".control", "set num_threads=1", trim_search.POWER_UP, "ac lin 1 2.5e6 2.5e6"]
+    lines += [".control", "set num_threads=1", "ac lin 1 2.5e6 2.5e6"]
     for state in STATES:
         lines.append(f"let m_{state} = i(vh_{state}p) - i(vh_{state}n)")
         lines.append(f"let re_{state} = real(m_{state})")
@@ -58,7 +58,7 @@ def coupling_deck(header, netlist, codes, drive, common_modes):
 def op_deck(header, netlist, codes):
     lines = ["state common modes", f".include {header}"] + common.trim_params(*codes)
     lines += [f".include {netlist}", f".include {common.TOP}", *common.fixture("resonator"),
-              ".control", "set num_threads=1", trim_search.POWER_UP, "op"]
+              ".control", "set num_threads=1", "op"]
     for state in STATES:
         for side in "pn":
             lines.append(f"let cm_{state}{side} = v(xdut.{state}{side})")

@@ -30,7 +30,7 @@ def deck(header, netlist, code1, code2):
               f".include {netlist}", f".include {common.TOP}",
               *common.fixture("modulator"),
               f".save v(dout) i(vsup) {saves}",
-              ".control", "set num_threads=1", trim_search.POWER_UP, "option klu", "option bypass=1",
+              ".control", "set num_threads=1", "option klu", "option bypass=1",
               f"tran {STEP_S} {stop} 0 {STEP_MAX_S}",
               "rusage all",
               "linearize",

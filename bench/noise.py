@@ -15,7 +15,7 @@ def deck(header, netlist, code1, code2, temp_c=None):
     lines += common.trim_params(code1, code2)
     lines += [f".include {netlist}", f".include {common.TOP}",
               *common.fixture("noise"),
-              ".control", "set num_threads=1", trim_search.POWER_UP, *trim_search.LATCH_CHECK,
+              ".control", "set num_threads=1", *trim_search.LATCH_CHECK,
               "noise v(xdut.b2p, xdut.b2n) vsig lin 3 2.499e6 2.501e6",
               "setplot noise1",
               "let input_nv = inoise_spectrum[1] * 1e9",

@@ -43,7 +43,7 @@ def resonator_deck(header, cells, vdd):
     lines = ["common-mode loops of the resonators", f".include {header}"]
     lines += common.trim_params(0, 0)
     lines += [f".include {cells}", f".include {common.TOP}", *common.fixture("resonator"),
-              ".control", "set num_threads=1", trim_search.POWER_UP, "option klu"]
+              ".control", "set num_threads=1", "option klu"]
     for code in CODES:
         for ladder in (1, 2):
             for bit, level in enumerate(trim_search.code_bits(code)):

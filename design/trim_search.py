@@ -90,7 +90,7 @@ def _deck_head(resonator, header, netlist, temp_c, vdd_v, top):
     lines += [f".include {netlist}", f".include {top}"] + [f".include {path}" for path in fixtures]
     lines += [f"iinj xdut.{inject}n xdut.{inject}p dc 0 ac 1u",
               f".save v(xdut.{read}p) v(xdut.{read}n) v(dout) v(xdut.doutb)",
-              ".control", "set num_threads=1", POWER_UP, "set wr_singlescale", "set wr_vecnames", "option klu",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
               *LATCH_CHECK]
     return lines
 
@@ -205,9 +205,6 @@ def _run(deck_text, name, workdir, header, netlist):
     return log_path
 
 
-# The operating point comes from a simulated power-up (a 5 us supply ramp, 20 us in all), so the
-# comparator's latch settles where its own skew puts it instead of on its balance point.
-POWER_UP = "optran 0 0 0 50n 20u 5u"
 LATCH_CHECK = ["op", "let bits_apart = abs(v(dout) - v(xdut.doutb))", "echo \"bits_apart = $&bits_apart\""]
 
 

@@ -55,11 +55,6 @@ XMS5 s5 som vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XMS6 qb q s5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS7 qb som vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS8 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* power-up skew
-* A symmetric latch has a balance point that the operating point can land on, with both bits
-* low and every DAC sink off. A weak, always-on pull-down on qb removes that solution's
-* symmetry, so the latch powers up with qb low. The StrongARM overrides it in every clock.
-XMSK qb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 7 uA with qb high at tt, a few percent of the nor gates' drive
 
 * retiming latch, transparent while clk is low
 XMC1a c1p q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -37,7 +37,3 @@ The trip point still moves from 24.3 mV at ss to 34.9 mV at ff. About half of it
 Swapping pair 2's gate parasitics between the taps on every bit toggle moves the taps by about 1%, and they recover with 320 ns. The trip point therefore depends on the recent bit history by about 0.3 mV. The bench sets the starting state with a nodeset so the figures repeat.
 
 The nominal offset is zero by symmetry. One mismatch sample (tt_mm, seed 7) gave -8.6 mV of offset with the direct path still at 31.4 mV. Larger input pairs and regeneration devices would bring it down, but only a few samples have been run so far.
-
-## Power-up state
-
-The SR latch has a weak, always-on pull-down on qb (0.42/8 um, 7 uA with qb high at tt), so a supply ramp brings it up with q high and qb low. The benches take their operating point from such a ramp (`optran`), because a plain operating point lands on the latch's balance point with both bits low. The skew costs about 6 uW on average and is overridden by the NOR gates in every clock. The integration notes give the runs.
