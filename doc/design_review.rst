@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation with short runs of the ideal loop.
 Each finding below is stated as a case that fails, with what we changed and the test or run that now covers it.
-Rows R1 to R12 are the first review. Rows C1 to C6 come from a second reading of the plan, done after the first circuit was started. Rows S1 to S5 come from the review of the plan's revision after the first circuit, and rows F1 to F9 from a review of the project's own plan for the revised first stage (gm_input, resonator1, dac1), made from the requirements and that plan alone before the stage was rebuilt. The F rows were worked with short ngspice runs of single kit devices and of one complementary half-stage.
+Rows R1 to R12 are the first review. Rows C1 to C6 come from a second reading of the plan, done after the first circuit was started. Rows S1 to S5 come from the review of the plan's revision after the first circuit, and rows F1 to F9 from a review of the project's own plan for the revised first stage (gm_input, resonator1, dac1), made from the requirements and that plan alone before the stage was rebuilt. The F rows were worked with short ngspice runs of single kit devices and of one complementary half-stage. The rebuilt first stage has not landed yet, so the F rows give the fix that the next version of the stage must carry, and the circuit in the netlists is still the first circuit's (its figures are in the README).
 Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
