@@ -50,3 +50,7 @@ With gamma = 2/3 the two stages of resonator1 give (8kT gamma g (1 + Ca/Cb))^0.5
 | total | 490 (0.88 mW at 1.8 V) |
 
 The worst corner for noise is ss at 85 C, about 1.18 times typical (56 nV against 60). Noise and power are both within about 10% of their limits, so every step is checked against the per-device noise table (`make noise-table`) and the supply current of the tone run.
+
+## Status
+
+The plan above did not survive its review. Rows F1 to F9 of the design review table show, each with a failing case, that the complementary stages latch in common mode, that the kit's `.noise` gives the NMOS devices a gamma near 2.2 (so the budget reads about 78 nV at typical and 60 nV at the worst corner would take about 1.38 mW), that gm_input has no operating point with one tail at the midpoint of its degeneration, and that Q of 80 is out of reach by channel length alone. The first stage in the netlists is therefore still the first circuit's, whose per-device noise table is in the noise notes (340.5 nV/rtHz at typical, `make noise-table`, schematic, 2026-12-20).
