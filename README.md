@@ -27,28 +27,34 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-All figures below come from the transistor schematics (no layout is drawn yet), simulated by `signoff run signoff/midnotch.toml` inside `bash .ci/run` on a fresh clone on 2026-12-20, with the netlists of this commit. Its verdict was SIGNOFF OPEN: every failing item is in `signoff/pending`, and the planted fault was caught. Noise is an ngspice `.noise` estimate with the loop open. The demodulated tone of the typical run is shown below against an ideal loop (model) with the same input.
+The figures below come from the transistor schematics, and from the extracted layout where a row says so. Rows that this release did not touch keep the figures of the last whole `signoff run` inside `bash .ci/run` (first circuit, 2026-12-20). Rows that this release changed carry the run that gave their figure, all of 2026-12-20. The tone run now uses a 10 ns step ceiling and device bypass (integration notes); a typical run of the modulator bench with an earlier comparator variant, since reverted, read 0.535 dB, 0.496 V and 0.888 mW. Noise is an ngspice `.noise` estimate with the loop open.
 
-| Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status |
-|---|---|---|---|---|
-| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.23 dB (reads -6.23 dBFS) | | met |
-| tone_corners | 1.0 dB max | 0.23 dB | 0.30 dB (ss, -40 C, 1.62 V) | met |
-| swing_typical, largest state | 0.6 V max | 0.426 V | | met |
-| swing_corners | 0.6 V max | 0.426 V | 0.620 V (ff, 85 C, 1.98 V) | pending |
-| power | 1.0 mW max | 0.884 mW | | met |
-| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 340 (27 C), 347 (85 C) | 455 (ss) | pending |
-| pulse_response | 1.0% max | 0.35% | typical only | met |
-| trim_resonator1, centre over T and V | 1.5% max | 0.98% at 27 C, 1.8 V | 7.95% (ff, 85 C, 1.62 V) | pending |
-| trim_resonator2 | 1.5% max | 0.97% at 27 C, 1.8 V | 11.9% (ff, 85 C, 1.62 V) | pending |
-| q_resonator1, signed | 25 min | +210 | -42 (ss, -40 C) | pending |
-| q_resonator2, signed | 25 min | -88.5 | -88.5 (tt) | pending |
-| stability, phase margin | 45 deg min | 62.5 deg | -15.6 deg (ss, resonator2's b2 loop at code 0) | pending |
-| startup_time | 20 us max | 7.86 us | 8.32 us (ss) | met |
-| startup_state | 0.98 to 1.02 | 0.99994 | 0.99958 (ff) | met |
-| sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built |
-| logic_bench, logic_reset, flow_* | | | | logic not built |
+| Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status | Run |
+|---|---|---|---|---|---|
+| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.23 dB | | met | last CI run |
+| tone_corners | 1.0 dB max | 0.23 dB | 0.30 dB (ss) | met | last CI run |
+| swing_typical, largest state | 0.6 V max | 0.426 V | | met | last CI run |
+| swing_corners | 0.6 V max | 0.426 V | 0.620 V (ff) | pending | last CI run |
+| power | 1.0 mW max | 0.884 mW | | met | last CI run |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 340.5 (27 C), 344.4 (85 C) | 558.1 (ss, -40 C) | pending | `make noise-table` |
+| pulse_response | 1.0% max | 0.40% | typical only | met | `signoff sim ... loop`, tt |
+| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | | | first run in CI | |
+| trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.95% (ff, 85 C, 1.62 V) | pending | last CI run |
+| trim_resonator2 | 1.5% max | 0.97% at 27 C, 1.8 V | 11.9% (ff, 85 C, 1.62 V) | pending | last CI run |
+| q_resonator1, signed | 25 min | +266 | -42 (ss, -40 C) | pending | `signoff sim ... resonator1`, tt; last CI run |
+| q_resonator1, extracted | 25 min | -87.7 (code 7) | not measured at ss (code 0 leaves the centre 10.5% low) | pending | `signoff run signoff/resonator1.toml` |
+| q_resonator1_mismatch (own row) | positive, 8 seeds | | | first run in CI | |
+| q_resonator2, signed | 25 min | -92.4 | -92.4 (tt) | pending | `signoff sim ... resonator2`, tt |
+| q_resonator2_mismatch (own row) | positive, 8 seeds | | | pending | |
+| stability, phase margin | 45 deg min | 62.5 deg | -15.6 deg (ss, resonator2's b2 loop at code 0) | pending | last CI run |
+| startup_time, DAC cells included | 20 us max | 21.9 us (dac1, 10 us ramp) | 26.6 us (ss) | pending | `signoff sim ... startup` |
+| startup_state | 0.98 to 1.02 | 0.99994 | 0.99958 (ff) | met | `signoff sim ... startup` |
+| sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built | |
+| logic_bench, logic_reset, flow_* | | | | logic not built | |
 
-Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. In short: the resonators' centres still drift by a few percent over temperature and supply at a fixed code, both resonators lose their Q (it turns negative) where the lag of their cascoded pairs outgrows their loss, and resonator1's class-AB stage with its PMOS loads sets the noise far above 60 nV/rtHz.
+resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (295 devices, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre eight codes down and flip its Q, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
+
+Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. The revised first stage that the noise row needs was planned and reviewed before it was built. The review (rows F1 to F9 of the design review table) showed that the plan cannot meet the noise row within the power row with this kit's NMOS noise, so the first stage is still the first circuit's.
 
 ![Bitstream of the typical tone run](doc/tone_typical.png)
 
@@ -75,7 +81,7 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
 | `make headroom` | the operating point at ss, -40 C, 1.62 V with 0.3 V held differentially on every state, with every device's Vds - Vdsat |
 | `make crossed` | every block's short bench at six crossed corners outside sign-off, written to doc/notes/crossed_corners.md |
 
-`bash .ci/run` is what CI runs. Its wall time on 8 cores is given under Results.
+`bash .ci/run` is what CI runs. Its last whole run took 1858 s on 8 cores, before this release added the mismatch rows, the DAC cells in the startup bench and resonator1's own configuration.
 
 ## Tools
 
