@@ -11,9 +11,6 @@ from model import demod, tone
 
 CLOCK_START_S = 1e-6
 STEP_S = 2e-9
-# Steps up to 10 ns between edges and device bypass, which read within 0.03 dB and 10 mV of a
-# reltol=1e-4, 1 ns run on the first circuit, where the default settings read 0.09 dB and 32 mV off.
-STEP_MAX_S = 10e-9
 STATES = ("a1", "b1", "a2", "b2")
 
 
@@ -30,8 +27,8 @@ def deck(header, netlist, code1, code2):
               f".include {netlist}", f".include {common.TOP}",
               *common.fixture("modulator"),
               f".save v(dout) i(vsup) {saves}",
-              ".control", "set num_threads=1", "option klu", "option bypass=1",
-              f"tran {STEP_S} {stop} 0 {STEP_MAX_S}",
+              ".control", "set num_threads=1", "option klu",
+              f"tran {STEP_S} {stop}",
               "rusage all",
               "linearize",
               f"wrdata tone.txt v(dout) i(vsup) {saves}",

@@ -16,12 +16,12 @@ Three ways to drop that push were tried on the loaded modulator (scratch decks, 
 
 ## Tone run time
 
-The 320-clock run spends most of its time evaluating devices: with ngspice's defaults (reltol 1e-3, a 2 ns step ceiling from the print step) `rusage all` gave 29,836 time points, 120,481 iterations and 742 s of analysis, 576 s of it in matrix loads, on the first circuit at tt with codes 15 and 14. Parsing and subcircuit expansion take another 44 s. The modulator bench now sets a 10 ns step ceiling, so the step between clock edges is set by truncation error alone, and `option bypass=1`, which skips devices whose terminal voltages have not moved. Both settings were run side by side on one loaded machine (scratch decks of the tone run, 2026-12-20):
+The 320-clock run spends most of its time evaluating devices: with ngspice's defaults (reltol 1e-3, a 2 ns step ceiling from the print step) `rusage all` gave 29,836 time points, 120,481 iterations and 742 s of analysis, 576 s of it in matrix loads, on the first circuit at tt with codes 15 and 14. Parsing and subcircuit expansion take another 44 s. We tried a 10 ns step ceiling, so the step between clock edges is set by truncation error alone, and `option bypass=1`, which skips devices whose terminal voltages have not moved. Both settings were run side by side on one loaded machine (scratch decks of the tone run, 2026-12-20):
 
 | Deck | Time points | Iterations | Wall time (s) | Tone error (dB) | Swing (V) |
 |---|---|---|---|---|---|
 | defaults | 29,836 | 120,481 | 778 | 0.929 | 0.465 |
-| 10 ns ceiling, bypass (the bench now) | 18,153 | 87,636 | 482 | 0.868 | 0.424 |
+| 10 ns ceiling, bypass | 18,153 | 87,636 | 482 | 0.868 | 0.424 |
 | reltol 1e-4, 1 ns ceiling (reference, run apart) | 77,957 | 282,638 | about 2,900 | 0.845 | 0.433 |
 
 That is 1.6 times faster, not the factor of two we aimed for. Runs whose only difference is numerical put their bits apart within the first 30 clocks, after which the two bitstreams are different, equally valid sequences. Across such runs the tone error scatters by about 0.1 dB and the swing by about 25 mV, so a move of 0.05 dB or 5 mV cannot be told from that scatter. The default settings sit 0.085 dB and 32 mV from the tight reference, and the new ones 0.024 dB and 9 mV.
@@ -50,3 +50,5 @@ Other settings were tried on the same deck and dropped:
 | resonator2's common-mode tails, gm_input's output sinks (xmn4, xmn6) | +3 to +16 mV | at the edge |
 
 The states held their common modes (a1 0.665 V, b1 0.859 V, a2 0.917 V, b2 0.901 V), and the tone run at this corner still returns the tone (modulator bench), but resonator2's pairs in triode set its gm by mobility, which is one cause of its drift and Q at -40 C (resonator notes).
+
+The modulator bench with these two settings then read 3.41 dB of tone error and a 1.027 V swing at ss, -40 C, 1.62 V, and 0.573 dB, 0.548 V at ff (modulator bench, schematic, 2026-12-20), where the last CI run with the default settings read 0.30 dB at ss. The bench is back on ngspice's defaults, so the tone run is not faster yet.
