@@ -27,7 +27,7 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-The figures below come from the transistor schematics, and from the extracted layout where a row says so. Rows that this release did not touch keep the figures of the last whole `signoff run` inside `bash .ci/run` (first circuit, 2026-12-20). Rows that this release changed carry the run that gave their figure, all of 2026-12-20. The tone run now uses a 10 ns step ceiling and device bypass (integration notes); a typical run of the modulator bench with an earlier comparator variant, since reverted, read 0.535 dB, 0.496 V and 0.888 mW. Noise is an ngspice `.noise` estimate with the loop open.
+The figures below come from the transistor schematics, and from the extracted layout where a row says so. Rows that this release did not touch keep the figures of the last whole `signoff run` inside `bash .ci/run` (first circuit, 2026-12-20). Rows that this release changed carry the run that gave their figure, all of 2026-12-20. A faster step control for the tone run was tried and taken back after it failed the tone at ss (integration notes). Noise is an ngspice `.noise` estimate with the loop open.
 
 | Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status | Run |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Set-up on a fresh machine with the tools below (Debian, as root):
     apt-get update && apt-get install -y make patch rsync
     python3 -m pip install -r requirements.txt
 
-The main job, the -6 dBFS tone through the whole transistor-level modulator at typical (about 10 minutes on an idle core):
+The main job, the -6 dBFS tone through the whole transistor-level modulator at typical (about 15 minutes on an idle core):
 
     make tone
 
