@@ -5,16 +5,22 @@
 * nmos pair, K = 4
 XM1 vng vng vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * gm/ID 10.5 at L=4, 1 uA/um: build/gmid/nfet_01v8.csv
-XM2a vpc vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2a m2d vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * unit of M1, four separate draws
-XM2b vpc vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2b m2d vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * unit of M1
-XM2c vpc vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2c m2d vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * unit of M1
-XM2d vpc vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XM2d m2d vng src vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * unit of M1
-XRS src vss vss sky130_fd_pr__res_high_po w=1 l=98
-* 32 k, sets 2.5 uA a branch
+XRS src vss vss sky130_fd_pr__res_high_po w=1 l=95.2
+* 31 k, sets 2.5 uA a branch
+
+* m2 cascode
+* Without it the M2 drains follow vdd through vpc, and the core current moved 2.2% from 1.62 to
+* 1.98 V. With the gate on vng, M2 keeps about 0.16 V drain-source at every supply.
+XMC2 vpc vng m2d vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 0.13 uA/um, weak inversion, lvt for the smallest gate-source drop
 
 * pmos mirror
 XM3 d3 vpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -20,7 +20,7 @@ xres2 vdd vss icg_r2 ibg_r2
 + t2_1 t2_2 t2_3 t2_4 t2_5 t2_6 t2_7 t2_8 t2_9 t2_10 t2_11 t2_12 t2_13 t2_14 t2_15 t2_16 t2_17 t2_18 t2_19 t2_20 t2_21 t2_22 t2_23 t2_24 t2_25 t2_26 t2_27 t2_28 t2_29 t2_30 t2_31
 + a1p a1n a2p a2n b2p b2n resonator2
 
-* feedback DACs, currents from the loop solver at a 2 ns loop delay
+* feedback DACs, currents from the loop solver at the 1.8 ns loop delay measured at tt
 * dac1 +1.1102 x 19.1 pF x 0.17 V / 100 ns
 xdac1 vdd vss ibg_d1 dout doutb a1p a1n dac iout=36u
 * dac2 +0.0349 x 3.0 pF x 0.17 V / 100 ns

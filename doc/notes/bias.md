@@ -13,3 +13,11 @@ The reference operating point for the start-up bench converged to a dead band-ga
 A `.param` override of the res_high_po sheet resistance placed after `.lib` has no effect. The resistor corner decks load the kit's parameter files themselves, with the high or low resistor file in place of the nominal one.
 
 The core's gm R reads 0.86 at every corner against the square-law value of 1.0. M1 runs at gm/ID 10.5, and the four M2 units sit 70 to 110 mV above vss. The split between these causes has not been measured.
+
+## Supply sensitivity of the core current
+
+The resonator centre moved -2.40% and +2.16% from 1.8 V to 1.62 and 1.98 V (resonator1 at code 15, tt, 27 C, loaded modulator, scratch decks of 2026-12-20). Holding the bias block on its own 1.8 V supply left -1.56% and +1.40%, and holding everything but resonator1 at 1.8 V left -1.08% and +1.0%. So about a third of the movement came from the bias block and most of the rest from resonator1 itself.
+
+In the bias block the constant-gm current carried it. icg rose 2.25% from 1.62 to 1.98 V at tt (2.0 to 2.9% over the corners) while ibg moved 0.05%. The M2 drains sat on vpc, which follows vdd, so their drain-source voltage went from 0.47 to 0.82 V while M1's stayed at its gate voltage. The kit's nfet_01v8 gains 2.0% of current over that step at l = 4 um and still 1.3% at l = 16 um, so longer devices alone did not help (icg span 1.8% with all five at l = 16 um). A cascode on the M2 side with its gate on vng (nfet_01v8_lvt, 20/1 um) holds the M2 drains and cuts the span to 0.32% at tt and 0.38 to 0.65% over tt, ss and ff at -40 and 85 C. The rest is the PMOS cascodes' drain voltage difference. RS went from 98 to 95.2 um to put icg back at 5.07 uA at tt. A native cascode (nfet_03v3_nvt) gave the M2 drains 0.46 V but left itself in triode at 1.62 V (span 0.74%). The cascode leaves M2 at 0.15 to 0.18 V, so icg now falls 0.8% more from 27 to -40 C than before (ratio 0.801 against 0.808 at tt).
+
+With the cascode the loop bench reads a pulse error of 0.376% at tt (0.375% before), the stability bench 62 to 87 degrees at tt with the band-gap loop at 87 degrees, and the start-up bench a core current of 5.069 uA settling by 7.9 us (5.068 uA and 7.9 us before), all schematic runs of 2026-12-20.
