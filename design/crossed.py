@@ -89,9 +89,20 @@ def cell(bench, figures):
     return ", ".join(shown)
 
 
-def write_note(results, path=NOTE):
+def revision():
+    """The commit the benches ran on, marked when the tree held uncommitted changes."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "an unknown revision"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty else "")
+
+
+def write_note(results, path=NOTE, source=None):
+    source = source or revision()
     lines = ["# Crossed corners", "",
-             f"Written by `make crossed` (design/crossed.py) on {datetime.date.today()}, from the schematics. "
+             f"Written by `make crossed` (design/crossed.py) on {datetime.date.today()}, from the schematics of {source}. "
              "Each block's short bench ran once at corners where process, passives, supply and temperature "
              "cross, outside sign-off. The sign-off corners are unchanged. Noise is a `.noise` estimate.", "",
              "| Bench | Corner | Figures | Result |", "|---|---|---|---|"]

@@ -52,3 +52,17 @@ Other settings were tried on the same deck and dropped:
 The states held their common modes (a1 0.665 V, b1 0.859 V, a2 0.917 V, b2 0.901 V), and the tone run at this corner still returns the tone (modulator bench), but resonator2's pairs in triode set its gm by mobility, which is one cause of its drift and Q at -40 C (resonator notes).
 
 The modulator bench with these two settings then read 3.41 dB of tone error and a 1.027 V swing at ss, -40 C, 1.62 V, and 0.573 dB, 0.548 V at ff (modulator bench, schematic, 2026-12-20), where the last CI run with the default settings read 0.30 dB at ss. The bench is back on ngspice's defaults, so the tone run is not faster yet.
+
+## Crossed corners
+
+`make crossed` ran every block's short bench at six crossed corners on commit 8a08217 (2026-12-20), and its table is in the crossed-corner notes: 8 of 36 runs met their rows. The misses are the rows that already stand open at the sign-off corners, seen again where the ranges cross.
+
+| Bench | What missed at the crossed corners | Open row that covers it |
+|---|---|---|
+| resonator1, resonator2 | Q below 25 or negative in 9 of 12 runs (-174 to +18), centre error 1.9 to 11.7% | q_resonator1, q_resonator2, trim_resonator1, trim_resonator2 |
+| stability | resonator2's b2 loop at -9.6 deg (ss, -40 C, 1.98 V) and 14.4 deg (ss, -40 C, 1.62 V, low resistors and capacitors) | stability |
+| noise | 364 to 430 nV/rtHz | noise |
+| startup | dac1's reference filter settles in 25.5 us (ss, -40 C, 1.98 V) and 25.8 us (ff, 85 C, 1.98 V, high resistors and capacitors) | startup_time |
+| loop | pulse error 1.2 to 2.0% at five corners, with the coefficients solved once at tt | none: the row is judged at tt, and the tone and SNDR rows judge the corners |
+
+One run could not judge its block. At ff, -40 C and 1.98 V with high resistors, the start-up bench's reference operating point (start-up legs cut, node guesses by supply) lands on the band-gap's zero-current state, with Vbg at 0.58 V. Guesses for va from 0.70 to 0.75 V and for the PMOS gates from the ss to the ff values did not move it, which points to gmin stepping dropping the guesses as it does for the comparator's latch. The transient in the same run starts the band-gap, whose current settles near 4.5 uA with va near 0.81 V, so the block starts there. The reference for that corner is still missing, and the run is counted as not met.

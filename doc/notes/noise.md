@@ -38,6 +38,18 @@ The project's noise bench (trim search, then the deck at its own temperature and
 | ss 85 C 1.62 V | 694 | 671 |
 | ff 85 C 1.98 V | 671 | 646 |
 
+## Attempts on the noise row
+
+The row asks for 60 nV/rtHz at the worst corner. Each figure below is the noise bench's `.noise` estimate on the schematic.
+
+| Attempt | Noise at tt, 27 C (nV/rtHz) | Supply | Outcome |
+|---|---|---|---|
+| First circuit as landed (signoff run of 2026-12-20) | 340.5 (344.4 at 85 C) | 0.884 mW | in the netlists |
+| Revised first stage of the first-stage notes (I_dac1 near 75 uA, class-AB resonator1, one-tail gm_input), by analysis | 48 planned, about 78 with the kit's NMOS gamma of 2.2 | 0.88 mW planned | not built: rows F1 to F4 of the design review table show a common-mode latch, no operating point for gm_input and the noise against power; 60 nV at the worst corner would take about 1.38 mW |
+| resonator1's a1-to-b1 stage, its loads and common-mode loop, and the b1 capacitance all three times wider, dac2 three times the current (scratch copy, noise bench at tt, 2026-12-20) | 262.8 (277.1 at 85 C) | about 0.98 mW, estimated from the added stage currents | not kept: 23% less noise for about 0.09 mW, with the power row 2% away |
+
+The routes tried so far trade noise against the 1.0 mW power row, and none comes within a factor of four of the row with this kit's device noise.
+
 ## Per-device table
 
 <!-- noise-table: begin -->
