@@ -80,7 +80,7 @@ XR2e r2_5 r2_6 0 sky130_fd_pr__res_high_po w=1 l=105
 XR2f r2_6 r2_7 0 sky130_fd_pr__res_high_po w=1 l=105
 XR2g r2_7 0 0 sky130_fd_pr__res_high_po w=1 l=105
 vrs rs 0 1
-XRS rs 0 0 sky130_fd_pr__res_high_po w=1 l=98
+XRS rs 0 0 sky130_fd_pr__res_high_po w=1 l=95.2
 
 .save i(v.xfast_icg.vmeter) i(v.xfast_ibg.vmeter) v(xfast.va)
 .save i(vfast_d1p) i(vfast_d1n) i(vslow_d1p) i(vslow_d1n) i(vfast_d2p) i(vfast_d2n) i(vslow_d2p) i(vslow_d2n) i(vfast_d3p) i(vfast_d3n) i(vslow_d3p) i(vslow_d3n) i(vfast_d4p) i(vfast_d4n) i(vslow_d4p) i(vslow_d4n)
