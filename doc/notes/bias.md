@@ -20,4 +20,6 @@ The resonator centre moved -2.40% and +2.16% from 1.8 V to 1.62 and 1.98 V (reso
 
 In the bias block the constant-gm current carried it. icg rose 2.25% from 1.62 to 1.98 V at tt (2.0 to 2.9% over the corners) while ibg moved 0.05%. The M2 drains sat on vpc, which follows vdd, so their drain-source voltage went from 0.47 to 0.82 V while M1's stayed at its gate voltage. The kit's nfet_01v8 gains 2.0% of current over that step at l = 4 um and still 1.3% at l = 16 um, so longer devices alone did not help (icg span 1.8% with all five at l = 16 um). A cascode on the M2 side with its gate on vng (nfet_01v8_lvt, 20/1 um) holds the M2 drains and cuts the span to 0.32% at tt and 0.38 to 0.65% over tt, ss and ff at -40 and 85 C. The rest is the PMOS cascodes' drain voltage difference. RS went from 98 to 95.2 um to put icg back at 5.07 uA at tt. A native cascode (nfet_03v3_nvt) gave the M2 drains 0.46 V but left itself in triode at 1.62 V (span 0.74%). The cascode leaves M2 at 0.15 to 0.18 V, so icg now falls 0.8% more from 27 to -40 C than before (ratio 0.801 against 0.808 at tt).
 
+Inside resonator1 the common modes carry it. With the bias block held, raising resonator1's own supply from 1.62 to 1.98 V lifts the a1 common mode by 8 mV and b1's by 5 mV, and the a1-to-b1 pair, whose current follows its gate at gm/ID 7.8, gains 6.5% of current (Mab 3.7%). Over that step the a1 loads source about 0.7 uA more a side through their 2 uS output conductance, and the a1 common-mode loop corrects that with only about 94 uS a side (pair at 1.25 uA into a diode, times four in Minja, times two in the loads), which leaves the 8 mV. Loads at l = 4 um instead of 2 um moved the centre span from -1.07%/+1.02% to -0.96%/+0.86% only (scratch decks, code 15, tt, 2026-12-20), so the remedy must be a stronger a1 common-mode loop or cascoded loads. That is a resonator1 change still to be made.
+
 With the cascode the loop bench reads a pulse error of 0.376% at tt (0.375% before), the stability bench 62 to 87 degrees at tt with the band-gap loop at 87 degrees, and the start-up bench a core current of 5.069 uA settling by 7.9 us (5.068 uA and 7.9 us before), all schematic runs of 2026-12-20.
