@@ -6,7 +6,8 @@ import os
 
 import klayout.db as db
 
-# devices: type, w, l, fingers, drain, gate, source (n: nfet_01v8 on vss, p: pfet_01v8_lvt on vdd)
+# devices: type, w, l, fingers, drain, gate, source (n: nfet_01v8 and l: nfet_01v8_lvt on vss,
+# p: pfet_01v8_lvt on vdd)
 DEVICES = """
 Micg     n  1.24  4    1  icg    icg   vss
 Msub     n  14    4    2  icg    ibg   vss
@@ -15,10 +16,10 @@ Mbsink   n  28    4    4  pbias  ibg   vss
 Mbdiode  p  3.5   2    2  pbias  pbias vdd
 Mbsource p  3.5   2    2  vcn    pbias vdd
 Mvcn     n  0.59  4    1  vcn    vcn   vss
-Mabp     n  16    4    8  a1p    b1p   vss
-Mabn     n  16    4    8  a1n    b1n   vss
-Mabrp    n  4     4    2  pga    b1p   vss
-Mabrn    n  4     4    2  pga    b1n   vss
+Mabp     n  22    5.5  8  a1p    b1p   vss
+Mabn     n  22    5.5  8  a1n    b1n   vss
+Mabrp    n  5.5   5.5  2  pga    b1p   vss
+Mabrn    n  5.5   5.5  2  pga    b1n   vss
 Mlda     p  14    2    4  pga    pga   vdd
 Mlap     p  28    2    8  a1p    pga   vdd
 Mlan     p  28    2    8  a1n    pga   vdd
@@ -41,15 +42,15 @@ Mbcr     n  4     0.5  2  pgb    vcn   xbr
 Mldb     p  9     4    4  pgb    pgb   vdd
 Mlbp     p  9     4    4  b1p    pgb   vdd
 Mlbn     p  9     4    4  b1n    pgb   vdd
-Mfixb    n  22.4  4    4  pgb    ibg   vss
-Mcbp     n  0.84  1    2  pcmb   b1p   cmb1p
-Mcrbp    n  0.84  1    2  vdd    icg   cmb1p
-Mcbn     n  0.84  1    2  pcmb   b1n   cmb1n
-Mcrbn    n  0.84  1    2  vdd    icg   cmb1n
+Mfixb    n  11.2  4    4  pgb    ibg   vss
+Mcbp     l  0.84  8    2  pcmb   b1p   cmb1p
+Mcrbp    l  0.84  8    2  vdd    icg   cmb1p
+Mcbn     l  0.84  8    2  pcmb   b1n   cmb1n
+Mcrbn    l  0.84  8    2  vdd    icg   cmb1n
 Mtbp     n  5.6   4    2  cmb1p  ibg   vss
 Mtbn     n  5.6   4    2  cmb1n  ibg   vss
 Mcmb     p  1.44  4    2  pcmb   pcmb  vdd
-Minjb    p  5.76  4    8  pgb    pcmb  vdd
+Minjb    p  2.88  4    4  pgb    pcmb  vdd
 """
 
 # device rows from the bottom up: NAME*k takes k fingers, D is a dummy finger on the
@@ -59,8 +60,9 @@ ROWS = [
     ("vss", "D Mfixa*2 Mibg*2 Mbsink*2 Msub*2 Mfixa*2 Mtap*2 Mtan*2 Mfixa*2 Mbsink*2 Mibg*2 Mfixa*2 D"
             " | D Mfixb*2 Mtbp*2 Mtbn*2 Mfixb*2 D | D Micg Mvcn"),
     ("vss", "D | Mbap Mban Mban Mbap | D Mbarp Mbarn D | Mbcp*2 | Mbcn*2 | Mbcr*2"
-            " | Mcap Mcrp Mcrp Mcap | Mcan Mcrn Mcrn Mcan | Mcbp Mcrbp Mcrbp Mcbp | Mcbn Mcrbn Mcrbn Mcbn"),
-    ("vdd", "D Mldb*2 Mlbp*2 Mlbn*2 Mlbn*2 Mlbp*2 Mldb*2 D | D Minjb*2 Minjb*2 Mcmb*2 Minjb*2 Minjb*2 D"),
+            " | Mcap Mcrp Mcrp Mcap | Mcan Mcrn Mcrn Mcan"),
+    ("vss", "Mcbp Mcrbp Mcrbp Mcbp | Mcbn Mcrbn Mcrbn Mcbn"),
+    ("vdd", "D Mldb*2 Mlbp*2 Mlbn*2 Mlbn*2 Mlbp*2 Mldb*2 D | D Minjb*2 Mcmb*2 Minjb*2 D"),
     ("vdd", "D Mlda*2 Mlap*2 Mlan*2 Mlan*2 Mlap*2 Mlap*2 Mlan*2 Mlan*2 Mlap*2 Mlda*2 D"
             " | D Minja*2 Minja*2 Mcma*2 Minja*2 Minja*2 D | D Mbdiode*2 Mbsource*2 D"),
 ]
@@ -104,11 +106,11 @@ PULLDOWN_W, PULLDOWN_L = 0.42, 0.5
 
 # integrating capacitors: top plate, bottom plate, side of the schematic's device, units
 FIXED = """
-Ca    a1p  a1n  46.79  16
+Ca    a1p  a1n  45.17  16
 Cgap  a1p  vss  49.93  16
 Cgan  a1n  vss  49.93  16
-Cgbp  b1p  vss  28.61  8
-Cgbn  b1n  vss  28.61  8
+Cgbp  b1p  vss  24.60  8
+Cgbn  b1n  vss  24.60  8
 """
 # columns of the two arrays, left to right, each mirrored about its centre
 A1_ARRAY = ["Cgap", "Cgan", "Ca", "Ca", "Cgan", "Cgap"]
@@ -327,11 +329,12 @@ def mos_row(canvas, x0, y0, fingers, supply):
         canvas.box(DIFF, start, diff_y, end, diff_y + width)
     inner_right, inner_top = x + RING_CLEAR, diff_y + height + RING_CLEAR
     box = (x0, y0, inner_right + RING, inner_top + RING)
-    implant, ring_implant = (NSDM, PSDM) if kind == "n" else (PSDM, NSDM)
+    implant, ring_implant = (NSDM, PSDM) if kind in ("n", "l") else (PSDM, NSDM)
     canvas.box(implant, x0 + RING + 0.13, y0 + RING + 0.13, inner_right - 0.13, inner_top - 0.13)
     canvas.box(NPC, inner_x, pad_y - 0.185, x, pad_y + 0.185)
-    if kind == "p":
+    if kind in ("p", "l"):
         canvas.box(LVTN, inner_x - 0.2, diff_y - 0.3, inner_right - 0.2, inner_top - 0.2)
+    if kind == "p":
         canvas.box(NWELL, x0 - 0.2, y0 - 0.2, box[2] + 0.2, box[3] + 0.2)
     tap_ring(canvas, *box, ring_implant)
     # the ring reaches its supply track from its left side

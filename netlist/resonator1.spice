@@ -30,11 +30,13 @@ XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 
 
 * b1 to a1, class AB
 * Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
-XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 290 uS at gm/ID 6.4, 2.8 uA/um: nfet_01v8.csv
-XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.640 as=4.640 pd=32.58 ps=32.58 $ gm 290 uS at gm/ID 6.4, 2.8 uA/um: nfet_01v8.csv
+* l=5.5 is a Q setting. The stage's own lag (about 1.2% at 2.5 MHz) offsets most of the a1 and b1
+* loss, which leaves 1/Q near 0.6% at typical (budget in the resonator notes).
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ gm 290 uS at gm/ID 6.4, 2.0 uA/um: nfet_01v8.csv
+XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches Mabp
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
-XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ one quarter of Mabp
-XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.160 as=1.160 pd=8.58 ps=8.58 $ one quarter of Mabn
+XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ one quarter of Mabp
+XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ one quarter of Mabn
 
 * a1 loads
 XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half a load, 20 uA at 1.44 uA/um: pfet_01v8_lvt.csv
@@ -65,17 +67,21 @@ XMbcr pgb vcn xbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=
 XMldb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as a load, 0.7 uA/um at l=4: pfet_01v8_lvt.csv
 XMlbp b1p pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
 XMlbn b1n pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
-XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=22.4 l=4 nf=1 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 4 uA, balances Minjb
+XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 2 uA, balances Minjb
 
 * b1 common-mode loop
-XMcbp pcmb b1p cmb1p vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.5 uA at 0.6 uA/um, gm/ID 18.7: nfet_01v8.csv
-XMcrbp vdd icg cmb1p vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
-XMcbn pcmb b1n cmb1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
-XMcrbn vdd icg cmb1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
+* A held bit leaves b1 about 120 mV apart, and a weak-inversion sense pair then reads part of the b1
+* signal as common mode. The class-AB stage turns b1 common mode back into a1 current, which lagged
+* enough to make Q negative at -40 C. The sense runs near gm/ID 10 on lvt devices, so it stays
+* linear over that offset with the old headroom, and the loop gain is halved so it crosses below 2.5 MHz.
+XMcbp pcmb b1p cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.5 uA at 0.6 uA/um, gm/ID 10, vgs 0.62 at l=8: nfet_01v8_lvt.csv
+XMcrbp vdd icg cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
+XMcbn pcmb b1n cmb1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
+XMcrbn vdd icg cmb1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
 XMtbp cmb1p ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
 XMtbn cmb1n ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
 XMcmb pcmb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.44 l=4 nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ 1 uA at 0.7 uA/um: pfet_01v8_lvt.csv
-XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.76 l=4 nf=1 ad=1.67 as=1.67 pd=12.1 ps=12.1 $ four times Mcmb, +/-4 uA of load range
+XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=4 nf=1 ad=0.835 as=0.835 pd=6.34 ps=6.34 $ twice Mcmb, +/-2 uA of load range
 
 * trim ladders
 * Unit k adds 1.9% of the total at code k-1, so every code step lowers f0 by 1.9%. Each side also
@@ -146,11 +152,11 @@ Xub1_30 b1p b1n t30 vss resonator1_unit side=5.96 wsw=0.52 $ step 30, 74.0 fF
 Xub1_31 b1p b1n t31 vss resonator1_unit side=6.02 wsw=0.53 $ step 31, 75.4 fF
 
 * integrating capacitors
-XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=46.79 l=46.79 $ 4.41 pF floating, 14.2 pF per side at code 0 with the grounded pair
+XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=45.17 l=45.17 $ 4.11 pF floating, 13.6 pF per side at code 0 with the grounded pair
 * Grounded shares hold the common mode against the 2f0 square-law current left by the replica lag, and
 * set the common-mode loop crossover at code 0, where the ladder adds no common-mode load.
 XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
-XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=28.61 l=28.61 $ 1.65 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0
-XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=28.61 l=28.61 $ 1.65 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0
+XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 $ 1.22 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0 with the l=5.5 gates
+XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 $ 1.22 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0 with the l=5.5 gates
 .ends resonator1

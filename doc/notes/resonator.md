@@ -6,6 +6,29 @@ Both resonators are built from pseudo-differential NMOS transconductors (no tail
 
 Each resonator decodes its 5-bit code in netlist/trim_decoder.spice to 31 thermometer lines (52 two-input gates and 5 inverters, 218 minimum-size devices). Every line switches one unit on each of the two integrating capacitors. A unit is a MIM capacitor from each output to a switch node, with an nfet_01v8 switch between the two switch nodes and a small pull-down that holds them at vss while the unit is on. Unit k is 1.9% of the total capacitance at code k-1, counting the fixed capacitors, device and switch junctions, and the bench's next-stage loads, so f0 falls by 1.9% a code. At typical resonator1 lands within 0.1% of 2.5 MHz at code 15, and resonator2 sits half a step away. The untrimmed span measured with the bias block is 0.83 to 1.23 of typical for resonator1 and 0.81 to 1.26 for resonator2 (ss with res and cap high, ff with res and cap low, 27 C, 1.8 V). At 27 C and 1.8 V the nearest codes are 5 (ss), 15 (tt) and 26 (ff) for resonator1, and 3, 14 and 28 for resonator2.
 
+## Q
+
+resonator1's Q is the small difference of three terms, each near 1.5% to 2% of the loop phase at 2.5 MHz:
+
+    1/Q = loss_a + loss_b - lag
+
+loss_a and loss_b are the real parts of the a1 and b1 node admittances over their imaginary parts (every output conductance on the node, the loads of the next stages and the ladder switches included), and lag is the phase of the product of the two transadmittances, b1 to a1 and a1 to b1, away from -180 degrees. `bench/dev/res1_budget.py` measures all three inside the loaded modulator, with the bit held as in the resonator bench. It injects a differential current at a1 and then at b1, inverts the 2 by 2 impedance matrix at the centre and prints the terms. The sum agrees with the pole found from the matrix.
+
+The a1 loss is the largest term and comes about half from resonator1 (the class-AB pair and the PMOS loads, l = 2) and half from gm_input's folded-cascode outputs and dac1. It rises at 85 C, mostly through gm_input's fold cascodes (l = 0.5), whose output conductance triples from -40 C to 85 C. The lag comes mostly from the b1-to-a1 stage, a transcapacitance lag that grows with L squared, so the length of Mabp (l = 5.5) is the Q setting. That stage runs in strong inversion, so its lag moves little with temperature. The a1-to-b1 pair (l = 2, moderate inversion) lags 0.2% to 0.3%, more when cold.
+
+| Point (code) | loss_a | loss_b | lag | 1/Q | Q, phase slope |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V (15) | 1.95% | 0.32% | 1.49% | 0.78% | 112 |
+| ss, 27 C, 1.8 V (2) | 1.82% | 0.28% | 1.52% | 0.59% | 137 |
+| ff, 27 C, 1.8 V (29) | 2.15% | 0.36% | 1.35% | 1.16% | 80 |
+| ss, -40 C, 1.62 V (2) | 1.91% | 0.21% | 1.80% | 0.32% | 192 |
+| ff, 85 C, 1.98 V (29) | 2.29% | 0.46% | 1.35% | 1.40% | 68 |
+| ff, 85 C, 1.62 V (29) | 6.18% | 0.99% | 1.29% | 5.87% | 17 |
+
+The spread of 1/Q over the corners is about 1.1% (0.3% to 1.4%) without the ff, 85 C, 1.62 V point, against the window of 0.3% to 1.25% that keeps Q between about 80 and a few hundred. The design sits at the middle of it, so the hot ff points fall short of 80 while every cold point keeps a positive margin. The hot end can only move further with less loss at a1, which is gm_input's cascodes and the loads.
+
+Note that the resonator bench reads Q from the phase slope over five points 0.15% apart, which cannot resolve a pole narrower than about 0.3%. The old circuit read +290 at tt, 27 C, while the pole from the matrix had Q near 1900 (1/Q = 0.05%). Figures above about 200 are therefore lower bounds, and only the budget shows how close to zero the net phase sits.
+
 ## Failures met
 
 **Common-mode latch.** With a replica of one eighth feeding a load mirror of two, only half of the square-law common-mode current of the class-AB stage was cancelled. The two pseudo-differential stages form a positive common-mode loop, and the operating point settled with a1 at 0.24 V and b1 at 1.30 V. The replicas were doubled so that the feed-forward cancels exactly, and the common-mode amplifier now steers a PMOS injection into the load diode against a fixed sink, so its range is centred on zero.
@@ -25,6 +48,12 @@ Each resonator decodes its 5-bit code in netlist/trim_decoder.spice to 31 thermo
 **Pairs in triode.** The cascode gate vcn sat at 0.96 V, which left the drains of the cascoded pairs (a1-to-b1, both resonator2 pairs and gc) near 0.2 V. Those devices ran at the edge of triode, where gm follows mobility and drain voltage rather than the current, so no current law could hold f0. Half of ibg taken off the icg pin moved resonator1 at -40 C from +14% to +7% and left 85 C and resonator2 where they were. The vcn diode is now narrower (vcn near 1.15 V), the drains sit at 0.33 to 0.43 V, and the pair widths were cut so that each gm is back near its earlier 27 C value (gc near 8.8 uS). resonator2's f0 at code 15 rose by 34% before the widths were cut, so its earlier figures had been set by the triode loss of gm.
 
 **Curvature left by the ibg share.** With the pairs saturated, the share of ibg sets the slope. A third of ibg left +4.7% at -40 C and -4.7% at 85 C. More share bends the cold end down faster than it lifts the hot end, because the pairs run in strong inversion (gm/ID 5 to 6.5 at 85 C) and their gm/ID falls faster than the current rises. Half of ibg is the chosen compromise.
+
+**Negative Q at -40 C with the bit held.** Q read +266 at tt, 27 C but -37 at tt, -40 C, 1.98 V and -30 at ss (resonator1 bench). The bench holds the bit, so dac1's 36 uA sits on one side of a1 and the b1-to-a1 stage balances it with b1 about 120 mV apart (Mabp near 21 uA and Mabn near 58 uA at tt, -40 C). Each half of the b1 common-mode sense then works about 60 mV off balance in weak inversion, its two sides have unequal gm, and part of the b1 signal is read as common mode, which the loop drives onto b1 near its crossover. The unequal class-AB devices turn b1 common mode back into a1 current. With the budget deck this path added 1.4% of lag at 27 C and 4.4% at -40 C, against 0.9% for everything else. A common-mode-only capacitor of 100 pF on b1 (a diagnosis with a negative floating capacitor) or 100 pF on pcmb brought the lag to 0.92% at both temperatures, and the same on a1 changed nothing. Halving the loop gain (Minjb at twice Mcmb) gave Q = 151 at tt, -40 C, 1.98 V, and lvt sense devices at gm/ID 10 gave 123. Both together leave under 0.1% of the path at the corners.
+
+With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at every temperature. The a1-to-b1 pair at l = 3.5 raised tt to 94 (27 C) and 124 (-40 C), but its moderate-inversion lag grows when cold, so ss at -40 C read 224 and ff at 85 C 63. The lag was moved to the b1-to-a1 stage, which runs in strong inversion. With Mabp at l = 6 ff at 85 C, 1.98 V read 79, and ss at -40 C, 1.62 V was left at 1/Q = 0.11%, so l = 5.5 was chosen. The b1 fixed capacitors lost the added gate capacitance and Ca lost 0.3 pF, which keeps the 27 C codes at 2 (ss), 15 (tt) and 29 (ff).
+
+**ff at 85 C and 1.62 V (open).** There gm_input's fold cascodes leave saturation (each XMP4 unit reads 31 uS of gds, against 6 uS at 1.98 V), the a1 loss reaches 6.2% and Q is 17. The old resonator1 read 19 at the same point with the budget deck, so the cause is the headroom of gm_input's outputs at the a1 common mode, not resonator1's phase. No change inside resonator1 makes up 5% of loss.
 
 ## Temperature drift
 
