@@ -1,6 +1,6 @@
 # resonator1 layout
 
-resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 268 by 372 um, most of it capacitor.
+resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 263 by 379 um, most of it capacitor.
 
 ![resonator1 layout](../resonator1_layout.png)
 
@@ -12,7 +12,7 @@ The top plates are joined by 1 um m4 straps over the centre of each capacitor co
 
 Each switch cell holds the switch (l = 0.15 um) with the pull-down (0.42/0.5 um) under it, their gates on one poly line, inside a p-tap ring that runs the full height of the column. The bottom plates reach the cell through m3 tabs and via stacks outside the ring. The t lines run on m2 along the bottom of each row, two tracks a row (one for each column), and are labelled at the left edge.
 
-The 42 transistors of the core sit in five rows under the capacitors, three NMOS rows and two PMOS rows, each in its own tap ring (p-tap to vss, n-tap in the row's n-well to vdd). Drain and source contacts go up on m1 to one m2 track a net above the row, and gate pads go down to tracks below it. Nets that leave a row land on m3 lines of a channel on the left.
+The 42 transistors of the core sit in six rows under the capacitors, four NMOS rows and two PMOS rows, each in its own tap ring (p-tap to vss, n-tap in the row's n-well to vdd). The b1 common-mode sense devices (nfet_01v8_lvt) have a row of their own under one LVTN box. Drain and source contacts go up on m1 to one m2 track a net above the row, and gate pads go down to tracks below it. Nets that leave a row land on m3 lines of a channel on the left.
 
 | Port | Layer | Where |
 |---|---|---|
