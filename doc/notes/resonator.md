@@ -19,13 +19,21 @@ The a1 loss is the largest term and comes about half from resonator1 (the class-
 | Point (code) | loss_a | loss_b | lag | 1/Q | Q, phase slope |
 |---|---|---|---|---|---|
 | tt, 27 C, 1.8 V (15) | 1.95% | 0.32% | 1.49% | 0.78% | 112 |
+| tt, -40 C, 1.62 V (15) | 1.91% | 0.24% | 1.64% | 0.51% | 150 |
+| tt, 85 C, 1.62 V (15) | 3.25% | 0.54% | 1.47% | 2.31% | 42 |
+| tt, 85 C, 1.98 V (15) | 1.94% | 0.38% | 1.50% | 0.82% | 107 |
 | ss, 27 C, 1.8 V (2) | 1.82% | 0.28% | 1.52% | 0.59% | 137 |
-| ff, 27 C, 1.8 V (29) | 2.15% | 0.36% | 1.35% | 1.16% | 80 |
 | ss, -40 C, 1.62 V (2) | 1.91% | 0.21% | 1.80% | 0.32% | 192 |
-| ff, 85 C, 1.98 V (29) | 2.29% | 0.46% | 1.35% | 1.40% | 68 |
+| ss, -40 C, 1.98 V (2) | 2.06% | 0.22% | 1.73% | 0.56% | 139 |
+| ss, 85 C, 1.62 V (2) | 2.26% | 0.40% | 1.59% | 1.07% | 85 |
+| ss, 85 C, 1.98 V (2) | 1.75% | 0.33% | 1.63% | 0.45% | 161 |
+| ff, 27 C, 1.8 V (29) | 2.15% | 0.36% | 1.35% | 1.16% | 80 |
+| ff, -40 C, 1.62 V (29) | 1.97% | 0.27% | 1.48% | 0.76% | 114 |
+| ff, -40 C, 1.98 V (29) | 2.04% | 0.25% | 1.47% | 0.82% | 107 |
 | ff, 85 C, 1.62 V (29) | 6.18% | 0.99% | 1.29% | 5.87% | 17 |
+| ff, 85 C, 1.98 V (29) | 2.29% | 0.46% | 1.35% | 1.40% | 68 |
 
-The spread of 1/Q over the corners is about 1.1% (0.3% to 1.4%) without the ff, 85 C, 1.62 V point, against the window of 0.3% to 1.25% that keeps Q between about 80 and a few hundred. The design sits at the middle of it, so the hot ff points fall short of 80 while every cold point keeps a positive margin. The hot end can only move further with less loss at a1, which is gm_input's cascodes and the loads.
+The figures are from the budget deck with the 27 C code of each process (2026-12-20). Away from 85 C at 1.62 V, 1/Q spans 0.32% to 1.40%, against a window of about 0.3% to 1.25% that keeps Q between 80 and a few hundred, and the design sits near its middle. The cold points keep a positive margin, and ff at 85 C, 1.98 V falls short of 80. At 85 C and 1.62 V gm_input's fold cascodes leave saturation and the a1 loss jumps (tt 42, ss 85, ff 17). The old resonator1 read the same there (42 at tt, 19 at ff), so those points need more headroom at gm_input's outputs, not a different phase budget in resonator1.
 
 Note that the resonator bench reads Q from the phase slope over five points 0.15% apart, which cannot resolve a pole narrower than about 0.3%. The old circuit read +290 at tt, 27 C, while the pole from the matrix had Q near 1900 (1/Q = 0.05%). Figures above about 200 are therefore lower bounds, and only the budget shows how close to zero the net phase sits.
 
@@ -49,7 +57,7 @@ Note that the resonator bench reads Q from the phase slope over five points 0.15
 
 **Curvature left by the ibg share.** With the pairs saturated, the share of ibg sets the slope. A third of ibg left +4.7% at -40 C and -4.7% at 85 C. More share bends the cold end down faster than it lifts the hot end, because the pairs run in strong inversion (gm/ID 5 to 6.5 at 85 C) and their gm/ID falls faster than the current rises. Half of ibg is the chosen compromise.
 
-**Negative Q at -40 C with the bit held.** Q read +266 at tt, 27 C but -37 at tt, -40 C, 1.98 V and -30 at ss (resonator1 bench). The bench holds the bit, so dac1's 36 uA sits on one side of a1 and the b1-to-a1 stage balances it with b1 about 120 mV apart (Mabp near 21 uA and Mabn near 58 uA at tt, -40 C). Each half of the b1 common-mode sense then works about 60 mV off balance in weak inversion, its two sides have unequal gm, and part of the b1 signal is read as common mode, which the loop drives onto b1 near its crossover. The unequal class-AB devices turn b1 common mode back into a1 current. With the budget deck this path added 1.4% of lag at 27 C and 4.4% at -40 C, against 0.9% for everything else. A common-mode-only capacitor of 100 pF on b1 (a diagnosis with a negative floating capacitor) or 100 pF on pcmb brought the lag to 0.92% at both temperatures, and the same on a1 changed nothing. Halving the loop gain (Minjb at twice Mcmb) gave Q = 151 at tt, -40 C, 1.98 V, and lvt sense devices at gm/ID 10 gave 123. Both together leave under 0.1% of the path at the corners.
+**Negative Q at -40 C with the bit held.** Q read +266 at tt, 27 C but -37 at tt, -40 C, 1.98 V and -30 at ss (resonator1 bench). The bench holds the bit, so dac1's 36 uA sits on one side of a1 and the b1-to-a1 stage balances it with b1 about 120 mV apart (Mabp near 21 uA and Mabn near 58 uA at tt, -40 C). Each half of the b1 common-mode sense then works about 60 mV off balance in weak inversion, its two sides have unequal gm, and part of the b1 signal is read as common mode, which the loop drives onto b1 near its crossover. The unequal class-AB devices turn b1 common mode back into a1 current. With the budget deck this path added 1.4% of lag at 27 C and 4.4% at -40 C, against 0.9% for everything else. A common-mode-only capacitor of 100 pF on b1 (a diagnosis with a negative floating capacitor) or 100 pF on pcmb brought the lag to 0.92% at both temperatures, and the same on a1 changed nothing. Halving the loop gain (Minjb at twice Mcmb) gave Q = 151 at tt, -40 C, 1.98 V, and lvt sense devices at gm/ID 10 gave 123. Both together leave 0.05% to 0.25% of it at the corners checked (ss and ff at -40 C and 85 C), against 1.4% to 4.4% at tt with the old loop.
 
 With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at every temperature. The a1-to-b1 pair at l = 3.5 raised tt to 94 (27 C) and 124 (-40 C), but its moderate-inversion lag grows when cold, so ss at -40 C read 224 and ff at 85 C 63. The lag was moved to the b1-to-a1 stage, which runs in strong inversion. With Mabp at l = 6 ff at 85 C, 1.98 V read 79, and ss at -40 C, 1.62 V was left at 1/Q = 0.11%, so l = 5.5 was chosen. The b1 fixed capacitors lost the added gate capacitance and Ca lost 0.3 pF, which keeps the 27 C codes at 2 (ss), 15 (tt) and 29 (ff).
 
