@@ -41,7 +41,7 @@ The figures below come from the transistor schematics, and from the extracted la
 | pulse_response_mismatch (own row) | 1.0% max, 8 seeds | | | first run in CI | |
 | trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.95% (ff, 85 C, 1.62 V) | pending | last CI run |
 | trim_resonator2 | 1.5% max | 0.97% at 27 C, 1.8 V | 11.9% (ff, 85 C, 1.62 V) | pending | last CI run |
-| q_resonator1, signed | 25 min | +266 | -42 (ss, -40 C) | pending | `signoff sim ... resonator1`, tt; last CI run |
+| q_resonator1, signed | 25 min | +114.7 | 17 (ff, 85 C, 1.62 V, where gm_input's outputs leave saturation); 68 at ff, 85 C, 1.98 V | pending | `signoff sim ... resonator1`, tt; `bench/dev/res1_budget.py` at the other points (resonator notes) |
 | q_resonator1, extracted | 25 min | -87.7 (code 7) | not measured at ss (code 0 leaves the centre 10.5% low) | pending | `signoff run signoff/resonator1.toml` |
 | q_resonator1_mismatch (own row) | positive, 8 seeds | | | first run in CI | |
 | q_resonator2, signed | 25 min | -92.4 | -92.4 (tt) | pending | `signoff sim ... resonator2`, tt |

@@ -57,7 +57,7 @@ Note that the resonator bench reads Q from the phase slope over five points 0.15
 
 **Curvature left by the ibg share.** With the pairs saturated, the share of ibg sets the slope. A third of ibg left +4.7% at -40 C and -4.7% at 85 C. More share bends the cold end down faster than it lifts the hot end, because the pairs run in strong inversion (gm/ID 5 to 6.5 at 85 C) and their gm/ID falls faster than the current rises. Half of ibg is the chosen compromise.
 
-**Negative Q at -40 C with the bit held.** Q read +266 at tt, 27 C but -37 at tt, -40 C, 1.98 V and -30 at ss (resonator1 bench). The bench holds the bit, so dac1's 36 uA sits on one side of a1 and the b1-to-a1 stage balances it with b1 about 120 mV apart (Mabp near 21 uA and Mabn near 58 uA at tt, -40 C). Each half of the b1 common-mode sense then works about 60 mV off balance in weak inversion, its two sides have unequal gm, and part of the b1 signal is read as common mode, which the loop drives onto b1 near its crossover. The unequal class-AB devices turn b1 common mode back into a1 current. With the budget deck this path added 1.4% of lag at 27 C and 4.4% at -40 C, against 0.9% for everything else. A common-mode-only capacitor of 100 pF on b1 (a diagnosis with a negative floating capacitor) or 100 pF on pcmb brought the lag to 0.92% at both temperatures, and the same on a1 changed nothing. Halving the loop gain (Minjb at twice Mcmb) gave Q = 151 at tt, -40 C, 1.98 V, and lvt sense devices at gm/ID 10 gave 123. Both together leave 0.05% to 0.25% of it at the corners checked (ss and ff at -40 C and 85 C), against 1.4% to 4.4% at tt with the old loop.
+**Negative Q at -40 C with the bit held.** Q read +266 at tt, 27 C but -37 at tt, -40 C, 1.98 V and -30 at ss (resonator1 bench). The bench holds the bit, so dac1's 36 uA sits on one side of a1 and the b1-to-a1 stage balances it with b1 about 120 mV apart (Mabp near 21 uA and Mabn near 58 uA at tt, -40 C). Each half of the b1 common-mode sense then works about 60 mV off balance in weak inversion, its two sides have unequal gm, and part of the b1 signal is read as common mode, which the loop drives onto b1 near its crossover. The unequal class-AB devices turn b1 common mode back into a1 current. With the budget deck this path added 1.4% of lag at 27 C and 4.4% at -40 C, against 0.9% for everything else. A common-mode-only capacitor of 100 pF on b1 (a diagnosis with a negative floating capacitor) or 100 pF on pcmb brought the lag to 0.92% at both temperatures, and the same on a1 changed nothing. Halving the loop gain (Minjb at twice Mcmb) gave Q = 151 at tt, -40 C, 1.98 V, and lvt sense devices at gm/ID 10 gave 123. Both together leave 0.05% to 0.25% of it at the corners checked (ss and ff at -40 C and 85 C), against 1.4% to 4.4% at tt with the old loop. The b1 loop now crosses at 0.31 to 0.65 MHz with 81 to 87 degrees of margin at codes 0, 15 and 31, and the a1 loop keeps 62 degrees or more (stability bench at the three corners, 2026-12-20).
 
 With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at every temperature. The a1-to-b1 pair at l = 3.5 raised tt to 94 (27 C) and 124 (-40 C), but its moderate-inversion lag grows when cold, so ss at -40 C read 224 and ff at 85 C 63. The lag was moved to the b1-to-a1 stage, which runs in strong inversion. With Mabp at l = 6 ff at 85 C, 1.98 V read 79, and ss at -40 C, 1.62 V was left at 1/Q = 0.11%, so l = 5.5 was chosen. The b1 fixed capacitors lost the added gate capacitance and Ca lost 0.3 pF, which keeps the 27 C codes at 2 (ss), 15 (tt) and 29 (ff).
 
