@@ -30,8 +30,8 @@ XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 
 
 * b1 to a1, class AB
 * Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
-* l=5.5 is a Q setting. The stage's own lag (about 1.2% at 2.5 MHz) offsets most of the a1 and b1
-* loss, which leaves 1/Q near 0.6% at typical (budget in the resonator notes).
+* l=5.5 is a Q setting. The stage's own lag (about 1.3% at 2.5 MHz) offsets most of the a1 and b1
+* loss, which leaves 1/Q near 0.8% at typical (budget in the resonator notes).
 XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ gm 290 uS at gm/ID 6.4, 2.0 uA/um: nfet_01v8.csv
 XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches Mabp
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
