@@ -42,7 +42,7 @@ The figures below come from the transistor schematics, and from the extracted la
 | trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.95% (ff, 85 C, 1.62 V) | pending | last CI run |
 | trim_resonator2 | 1.5% max | 0.97% at 27 C, 1.8 V | 11.9% (ff, 85 C, 1.62 V) | pending | last CI run |
 | q_resonator1, signed | 25 min | +114.7 | 17 (ff, 85 C, 1.62 V, where gm_input's outputs leave saturation); 68 at ff, 85 C, 1.98 V | pending | `signoff sim ... resonator1`, tt; `bench/dev/res1_budget.py` at the other points (resonator notes) |
-| q_resonator1, extracted | 25 min | -87.7 (code 7) | not measured at ss (code 0 leaves the centre 10.5% low) | pending | `signoff run signoff/resonator1.toml` |
+| q_resonator1, extracted | 25 min | +97.4 (code 8) | +66.1 (ff, code 23); not measured at ss (code 0 leaves the centre 8.7% low) | pending | `signoff run signoff/resonator1.toml` |
 | q_resonator1_mismatch (own row) | positive, 8 seeds | | | first run in CI | |
 | q_resonator2, signed | 25 min | -92.4 | -92.4 (tt) | pending | `signoff sim ... resonator2`, tt |
 | q_resonator2_mismatch (own row) | positive, 8 seeds | | | pending | |
@@ -52,7 +52,7 @@ The figures below come from the transistor schematics, and from the extracted la
 | sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built | |
 | logic_bench, logic_reset, flow_* | | | | logic not built | |
 
-resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (295 devices, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre eight codes down and flip its Q, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
+resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (295 devices, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre about seven codes down (Q stays positive at tt and ff, +97.4 and +66.1), and at ss the ladder cannot reach fs/4, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
 
 Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. The revised first stage that the noise row needs was planned and reviewed before it was built. The review (rows F1 to F9 of the design review table) showed that the plan cannot meet the noise row within the power row with this kit's NMOS noise, so the first stage is still the first circuit's.
 

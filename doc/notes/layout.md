@@ -85,6 +85,14 @@ Q and trim code from the resonator bench (`python3 bench/resonator.py resonator1
 
 The schematic figures are from `signoff sim signoff/resonator1.toml resonator1 --schematic` at each corner with the netlists of this commit (no b1 wire load). At ss the extracted resonator1 sits 10.5% below fs/4 with every unit off, so the trim search stops at code 0 and the bench gives no Q. The row stays in signoff/pending.
 
+With the b1 common-mode sense and the b1-to-a1 stage of the resonator notes (Failures met, negative Q at -40 C with the bit held), `signoff run signoff/resonator1.toml -j 1` of 2026-12-20 passed DRC, LVS and extraction and read the extracted Q below. ss still stops at code 0, now 8.7% below fs/4.
+
+| Corner | Extracted code | Extracted Q | centre_error_pct |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 8 | +97.4 | 0.91 |
+| ss, -40 C, 1.62 V, res and cap high | none | not measured | |
+| ff, 85 C, 1.98 V, res and cap low | 23 | +66.1 | 2.73 |
+
 signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`signoff sim signoff/midnotch.toml resonator1 --corner tt_027C_1v80` runs the netlist that Magic wrote). In the whole modulator at tt (`signoff sim signoff/midnotch.toml modulator --corner tt_027C_1v80`, resonator1 at code 7) the -6 dBFS tone reads 0.37 dB low, the largest state is 0.519 V and the power 0.878 mW, so tone_typical, swing_typical and power still hold there. At ss the benches of that configuration that trim resonator1 (modulator, resonator1, resonator2 and noise) use the same trim search, which stops at code 0 as above.
 
 ## Failures met
