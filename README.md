@@ -52,7 +52,7 @@ The figures below come from the transistor schematics, and from the extracted la
 | sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built | |
 | logic_bench, logic_reset, flow_* | | | | logic not built | |
 
-resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (295 devices, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre about seven codes down (Q stays positive at tt and ff, +97.4 and +66.1), and at ss the ladder cannot reach fs/4, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
+resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (334 devices in Netgen's count, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre about seven codes down (Q stays positive at tt and ff, +97.4 and +66.1), and at ss the ladder cannot reach fs/4, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
 
 Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. The revised first stage that the noise row needs was planned and reviewed before it was built. The review (rows F1 to F9 of the design review table) showed that the plan cannot meet the noise row within the power row with this kit's NMOS noise, so the first stage is still the first circuit's.
 
