@@ -35,6 +35,8 @@ The a1 loss is the largest term and comes about half from resonator1 (the class-
 
 The figures are from the budget deck with the 27 C code of each process (2026-12-20). Away from 85 C at 1.62 V, 1/Q spans 0.32% to 1.40%, against a window of about 0.3% to 1.25% that keeps Q between 80 and a few hundred, and the design sits near its middle. The cold points keep a positive margin, and ff at 85 C, 1.98 V falls short of 80. At 85 C and 1.62 V gm_input's fold cascodes leave saturation and the a1 loss jumps (tt 42, ss 85, ff 17). The old resonator1 read the same there (42 at tt, 19 at ff), so those points need more headroom at gm_input's outputs, not a different phase budget in resonator1.
 
+Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator bench read Q = 114.7 (code 15) without mismatch and 94.1 to 121.3 (codes 10 to 16) in seven of its eight samples (2026-12-20). Sample 8 gave no value because the trim deck's operating point at code 0 left the comparator's latch at its balance point (the latch power-up item of the integration notes). The budget deck with the same draw (seed 8) found a valid operating point and read Q = 112.8 at code 14.
+
 Note that the resonator bench reads Q from the phase slope over five points 0.15% apart, which cannot resolve a pole narrower than about 0.3%. The old circuit read +290 at tt, 27 C, while the pole from the matrix had Q near 1900 (1/Q = 0.05%). Figures above about 200 are therefore lower bounds, and only the budget shows how close to zero the net phase sits.
 
 ## Failures met
