@@ -37,6 +37,8 @@ The figures are from the budget deck with the 27 C code of each process (2026-12
 
 Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator bench read Q = 114.7 (code 15) without mismatch and 94.1 to 121.3 (codes 10 to 16) in seven of its eight samples (2026-12-20). Sample 8 gave no value because the trim deck's operating point at code 0 left the comparator's latch at its balance point (the latch power-up item of the integration notes). The budget deck with the same draw (seed 8) found a valid operating point and read Q = 112.8 at code 14.
 
+The noise bench at tt read 290.6 nV/rtHz at 27 C and 313.0 at 85 C after this change, against 340.5 and 344.4 before (2026-12-20). The per-device table was not rerun, so the share of each change in that drop is not known.
+
 Note that the resonator bench reads Q from the phase slope over five points 0.15% apart, which cannot resolve a pole narrower than about 0.3%. The old circuit read +290 at tt, 27 C, while the pole from the matrix had Q near 1900 (1/Q = 0.05%). Figures above about 200 are therefore lower bounds, and only the budget shows how close to zero the net phase sits.
 
 ## Failures met
