@@ -37,7 +37,7 @@ The figures below come from the transistor schematics, and from the extracted la
 | swing_corners | 0.6 V max | 0.426 V | 0.620 V (ff) | pending | last CI run |
 | power | 1.0 mW max | 0.884 mW | | met | last CI run |
 | noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 290.6 (27 C), 313.0 (85 C) | 558.1 (ss, -40 C, before the resonator1 common-mode change) | pending | `signoff sim ... noise`, tt; `make noise-table` for ss |
-| pulse_response | 1.0% max | 0.40% | typical only | met | `signoff sim ... loop`, tt |
+| pulse_response | 1.0% max | 1.057% (0.375% with the previous resonator1) | typical only | missed | `signoff sim ... loop`, tt |
 | pulse_response_mismatch (own row) | 1.0% max, 8 seeds | | | first run in CI | |
 | trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.95% (ff, 85 C, 1.62 V) | pending | last CI run |
 | trim_resonator2 | 1.5% max | 0.97% at 27 C, 1.8 V | 11.9% (ff, 85 C, 1.62 V) | pending | last CI run |

@@ -67,6 +67,8 @@ With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at
 
 **ff at 85 C and 1.62 V (open).** There gm_input's fold cascodes leave saturation (each XMP4 unit reads 31 uS of gds, against 6 uS at 1.98 V), the a1 loss reaches 6.2% and Q is 17. The old resonator1 read 19 at the same point with the budget deck, so the cause is the headroom of gm_input's outputs at the a1 common mode, not resonator1's phase. No change inside resonator1 makes up 5% of loss.
 
+**Pulse response at tt after the Q change (open).** With this resonator1 the loop bench at tt read a pulse error of 1.057% against the 1.0% limit, where the previous resonator1 read 0.375% in the same bench on the same day. The bench's measured a1 capacitance fell from 18.74 pF to 18.15 pF (Ca lost 0.3 pF to keep the ss code off the end of the ladder) and gc rose from 8.50 uS to 8.74 uS, so the dac2, dac3 and direct-path ratio errors all moved by about -6%. Putting Ca back to 4.41 pF, or rerunning the loop solver for the new a1 scale, should recover it, but neither was run.
+
 ## Temperature drift
 
 The pairs still run at about twice the core's density, so the diode on the icg pin takes icg less half of ibg, which rises faster with temperature than icg alone. At tt and 1.8 V with the code chosen at 27 C, resonator1 moves by -0.8% at -40 C and -3.3% at 85 C (it moved by +14% and -11%), and resonator2 by -1.0% and -5.1% (it moved by +21% and -16%). This still misses the +/-0.5% target at the hot end. The subtraction also doubles the supply sensitivity of icg, so f0 moves by about -1.7% and +1.6% from 1.62 V to 1.98 V (it moved by about 1%).
