@@ -1,6 +1,6 @@
 # resonator1 layout
 
-resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 268 by 372 um, most of it capacitor.
+resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 263 by 379 um, most of it capacitor.
 
 ![resonator1 layout](../resonator1_layout.png)
 
@@ -12,7 +12,7 @@ The top plates are joined by 1 um m4 straps over the centre of each capacitor co
 
 Each switch cell holds the switch (l = 0.15 um) with the pull-down (0.42/0.5 um) under it, their gates on one poly line, inside a p-tap ring that runs the full height of the column. The bottom plates reach the cell through m3 tabs and via stacks outside the ring. The t lines run on m2 along the bottom of each row, two tracks a row (one for each column), and are labelled at the left edge.
 
-The 42 transistors of the core sit in five rows under the capacitors, three NMOS rows and two PMOS rows, each in its own tap ring (p-tap to vss, n-tap in the row's n-well to vdd). Drain and source contacts go up on m1 to one m2 track a net above the row, and gate pads go down to tracks below it. Nets that leave a row land on m3 lines of a channel on the left.
+The 42 transistors of the core sit in six rows under the capacitors, four NMOS rows and two PMOS rows, each in its own tap ring (p-tap to vss, n-tap in the row's n-well to vdd). The b1 common-mode sense devices (nfet_01v8_lvt) have a row of their own under one LVTN box. Drain and source contacts go up on m1 to one m2 track a net above the row, and gate pads go down to tracks below it. Nets that leave a row land on m3 lines of a channel on the left.
 
 | Port | Layer | Where |
 |---|---|---|
@@ -84,6 +84,14 @@ Q and trim code from the resonator bench (`python3 bench/resonator.py resonator1
 | ff, 85 C, 1.98 V, res and cap low | 29 | +100.3 | 23 | +97.4 |
 
 The schematic figures are from `signoff sim signoff/resonator1.toml resonator1 --schematic` at each corner with the netlists of this commit (no b1 wire load). At ss the extracted resonator1 sits 10.5% below fs/4 with every unit off, so the trim search stops at code 0 and the bench gives no Q. The row stays in signoff/pending.
+
+With the b1 common-mode sense and the b1-to-a1 stage of the resonator notes (Failures met, negative Q at -40 C with the bit held), `signoff run signoff/resonator1.toml -j 1` of 2026-12-20 passed DRC, LVS and extraction and read the extracted Q below. ss still stops at code 0, now 8.7% below fs/4.
+
+| Corner | Extracted code | Extracted Q | centre_error_pct |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | 8 | +97.4 | 0.91 |
+| ss, -40 C, 1.62 V, res and cap high | none | not measured | |
+| ff, 85 C, 1.98 V, res and cap low | 23 | +66.1 | 2.73 |
 
 signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`signoff sim signoff/midnotch.toml resonator1 --corner tt_027C_1v80` runs the netlist that Magic wrote). In the whole modulator at tt (`signoff sim signoff/midnotch.toml modulator --corner tt_027C_1v80`, resonator1 at code 7) the -6 dBFS tone reads 0.37 dB low, the largest state is 0.519 V and the power 0.878 mW, so tone_typical, swing_typical and power still hold there. At ss the benches of that configuration that trim resonator1 (modulator, resonator1, resonator2 and noise) use the same trim search, which stops at code 0 as above.
 
