@@ -3,9 +3,12 @@
 
 * unit counts
 * Every current is a whole number of identical units, so the ratios hold
-* across corners. Each array is drawn as one device of the full width, so it
-* takes its own mismatch draw rather than one copied by m. The 5 uA reference is split into nref units of iunit, the
+* across corners. The 5 uA reference is split into nref units of iunit, the
 * sink takes ntail of them, and the pmos side copies one unit.
+* Each array is one device of the full width, so it takes its own mismatch draw, with one
+* finger per unit. Drawn as single wide fingers they did not behave as their units in the
+* models: at ss, -40 C, dac2 and dac4 lost 37% and 41% of their current against the same
+* arrays copied with m, and the tone at ss read 3.4 dB low.
 .param iunit = {iout >= 5u ? 1u : (iout >= 1u ? iout/2 : iout)}
 .param nref = {floor(5u/iunit + 0.5)}
 .param ntail = {floor(iout/iunit + 0.5)}
@@ -17,9 +20,9 @@
 .param wcf = {iout >= 5u ? 40 : 20}
 
 * reference, self-cascoded nmos diode
-XMR1 nr iref vss vss sky130_fd_pr__nfet_01v8 w={nref*wn} l=4 nf=1 ad={0.29*nref*wn} as={0.29*nref*wn} pd={2*(nref*wn+0.29)} ps={2*(nref*wn+0.29)}
+XMR1 nr iref vss vss sky130_fd_pr__nfet_01v8 w={nref*wn} l=4 nf={nref} ad={0.29*nref*wn} as={0.29*nref*wn} pd={2*(nref*wn+0.29)} ps={2*(nref*wn+0.29)}
 * 0.5 uA/um or less at L=4, gm/ID 13 to 20: build/gmid/nfet_01v8.csv
-XMR2 iref iref nr vss sky130_fd_pr__nfet_01v8 w={nref*wn} l=1 nf=1 ad={0.29*nref*wn} as={0.29*nref*wn} pd={2*(nref*wn+0.29)} ps={2*(nref*wn+0.29)}
+XMR2 iref iref nr vss sky130_fd_pr__nfet_01v8 w={nref*wn} l=1 nf={nref} ad={0.29*nref*wn} as={0.29*nref*wn} pd={2*(nref*wn+0.29)} ps={2*(nref*wn+0.29)}
 * 4x the W/L of MR1, holds MR1 near 0.1 V drain: build/gmid/nfet_01v8.csv
 
 * gate line filter
@@ -33,9 +36,9 @@ XCF gate vss sky130_fd_pr__cap_mim_m3_1 w={wcf} l={wcf}
 * 3.2 pF in cells of 5 uA and up, pole below 100 kHz with the sink gates; 0.8 pF in the small cells, whose sinks barely see the gate
 
 * steered sink
-XMT1 nt gate vss vss sky130_fd_pr__nfet_01v8 w={ntail*wn} l=4 nf=1 ad={0.29*ntail*wn} as={0.29*ntail*wn} pd={2*(ntail*wn+0.29)} ps={2*(ntail*wn+0.29)}
+XMT1 nt gate vss vss sky130_fd_pr__nfet_01v8 w={ntail*wn} l=4 nf={ntail} ad={0.29*ntail*wn} as={0.29*ntail*wn} pd={2*(ntail*wn+0.29)} ps={2*(ntail*wn+0.29)}
 * units of MR1
-XMT2 cs gate nt vss sky130_fd_pr__nfet_01v8 w={ntail*wn} l=1 nf=1 ad={0.29*ntail*wn} as={0.29*ntail*wn} pd={2*(ntail*wn+0.29)} ps={2*(ntail*wn+0.29)}
+XMT2 cs gate nt vss sky130_fd_pr__nfet_01v8 w={ntail*wn} l=1 nf={ntail} ad={0.29*ntail*wn} as={0.29*ntail*wn} pd={2*(ntail*wn+0.29)} ps={2*(ntail*wn+0.29)}
 * units of MR2
 XMSN outn bit cs vss sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=1 ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw+0.29)} ps={2*(wsw+0.29)}
 * triode switch, small for low feedthrough: build/gmid/nfet_01v8.csv
@@ -56,18 +59,18 @@ XML1 nl gate vss vss sky130_fd_pr__nfet_01v8 w={wn} l=4 nf=1 ad={0.29*wn} as={0.
 * unit of MR1
 XML2 pg gate nl vss sky130_fd_pr__nfet_01v8 w={wn} l=1 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 * unit of MR2
-XMP1 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={npref*wp} l=4 nf=1 ad={0.29*npref*wp} as={0.29*npref*wp} pd={2*(npref*wp+0.29)} ps={2*(npref*wp+0.29)}
+XMP1 pr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={npref*wp} l=4 nf={npref} ad={0.29*npref*wp} as={0.29*npref*wp} pd={2*(npref*wp+0.29)} ps={2*(npref*wp+0.29)}
 * 0.3 uA/um or less at L=4, gm/ID 8 to 14, lvt for headroom: build/gmid/pfet_01v8_lvt.csv
-XMP2 pg pg pr vdd sky130_fd_pr__pfet_01v8_lvt w={npref*wp} l=1 nf=1 ad={0.29*npref*wp} as={0.29*npref*wp} pd={2*(npref*wp+0.29)} ps={2*(npref*wp+0.29)}
+XMP2 pg pg pr vdd sky130_fd_pr__pfet_01v8_lvt w={npref*wp} l=1 nf={npref} ad={0.29*npref*wp} as={0.29*npref*wp} pd={2*(npref*wp+0.29)} ps={2*(npref*wp+0.29)}
 * 4x the W/L of MP1, self-cascode
 
 * half-cell sources
-XMPP1 pp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=4 nf=1 ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
+XMPP1 pp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=4 nf={nphalf} ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
 * units of MP1
-XMPP2 outp pg pp vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=1 nf=1 ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
+XMPP2 outp pg pp vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=1 nf={nphalf} ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
 * units of MP2
-XMPN1 pn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=4 nf=1 ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
+XMPN1 pn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=4 nf={nphalf} ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
 * units of MP1
-XMPN2 outn pg pn vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=1 nf=1 ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
+XMPN2 outn pg pn vdd sky130_fd_pr__pfet_01v8_lvt w={nphalf*wp} l=1 nf={nphalf} ad={0.29*nphalf*wp} as={0.29*nphalf*wp} pd={2*(nphalf*wp+0.29)} ps={2*(nphalf*wp+0.29)}
 * units of MP2
 .ends dac
