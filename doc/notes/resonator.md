@@ -33,3 +33,118 @@ The pairs still run at about twice the core's density, so the diode on the icg p
 At ss (res and cap high) the worst drift over temperature and supply is -5.1% for resonator1 and -6.4% for resonator2, both at -40 C and 1.62 V. At ff (res and cap low) it is -6.1% and -10.0%, both at 85 C and 1.62 V, against -13% and -18% before. The drift decks are bench/dev/res_drift_tt.sp, res_drift_ss.sp and res_drift_ff.sp.
 
 The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 29 (ss, tt, ff at 27 C and 1.8 V), and resonator2 at codes 1, 15 and 31, so resonator2 has lost its two-code margin at both ends. Its ladder needs a wider range, or its ibg share has to shrink. Q at 85 C and 1.62 V stays below 50 for resonator2, as it did before the change (36 at tt, 18 at ff, against 35 and 21 before), and resonator2 reads 45 at ff, 27 C and 1.62 V (42 before).
+
+## resonator2 Q and common-mode loops
+
+resonator2 is now judged where the modulator uses it: the resonator2 bench trims it inside the loaded modulator with the clock held low, so the bit rests and dac3's 2.53 uA sits on one side of a2. The loop answers that static current with about 0.12 V of differential offset on b2 (dac3's current over the b2-to-a2 transconductance, 10 uS at tt). In operation b2 swings by the same order, so the resonator has to keep its Q with b2 well off balance, and the bench checks exactly that.
+
+We read the loss and lag terms with bench/dev/res2_q.py. It injects a differential current at a2 and at b2 in the loaded modulator, inverts the 2 by 2 impedance matrix at the peak and splits 1/Q into the loss tangent of each node, Re(Y)/Im(Y), less the phase lag of each transconductance. The split agrees with the phase-slope Q of the same deck, and with the bench, within about 10%. With a common-mode current at each node as well, the 4 by 4 matrix shows the paths between differential and common mode.
+
+### Why the loaded Q was negative
+
+The bare figure of 107 came from a deck with a1 held by ideal sources and no DAC, on the circuit before the pairs left triode, so it never saw the offset. In the loaded modulator at tt the old circuit read -96 at code 15 in the dev deck (-92.4 in the bench). Its nodes had 20.9 mrad of loss and the a2-to-b2 stage lagged by 4.0 mrad as expected, but the b2-to-a2 stage lagged by 27 mrad. The extra lag came through b2's common mode:
+
+1. At 0.12 V of offset the undegenerated b2-to-a2 pair splits its current 2:1 at tt (2.3 and 4.8 uA) and 4.5:1 at ss and -40 C, so a b2 common-mode voltage becomes a differential current into a2 (5.8 uS at ss and -40 C, against 7.6 uS of signal transconductance).
+2. The b2 common-mode sense pairs ran at 0.5 uA in weak inversion, linear to about 40 mV, with their tails at the edge of triode at ss and -40 C (59 mV across them). With b2 off balance they turned the differential b2 voltage into common-mode current (0.6 uS).
+3. The common-mode loops crossed over at 1.2 to 2.7 MHz, on the resonance, so this path came back with a large phase at f0.
+
+An ideal common-mode clamp on b2 in the dev deck (diagnosis only) proved the path. The same clamp on a2 changed nothing.
+
+| Case (loaded modulator, old circuit) | Q | b2-to-a2 lag (mrad) |
+|---|---|---|
+| tt, 27 C, 1.8 V, code 15 | -96 | 27.0 |
+| same, offset cancelled by a 1.27 uA dc current into a2 | +79 | 4.1 |
+| same, b2 common mode clamped | +74 | 4.3 |
+| tt, -40 C, 1.62 V, code 15 | -19 | 67.2 |
+| same, a2 and b2 common modes clamped | +101 | 5.0 |
+
+The sign change with temperature follows from the same path. The pairs lose current at -40 C, so the split at a fixed offset grows, and the loops' phase at f0 moves with their crossover.
+
+### Changes
+
+| Change | Reason |
+|---|---|
+| Each sense pair split by 400 k of res_high_po, with a 0.5 uA tail on either side, on nfet_01v8_lvt | linear to about 0.2 V, so an offset or a signal on the states no longer moves the common-mode current; lvt keeps the tails saturated at ss and -40 C (130 mV across them) |
+| Injection ratio 2 (was 4), fixed sinks 2 uA (were 4) | crossovers of 0.19 to 0.54 MHz, near or below f0/5, at every corner and code |
+| Diodes, injectors and fixed sinks drawn from units of the devices they match, and a diode on the reference side of the sense | a 5.8 um diode under 2.9 um loads put 2.4% more current into the loads, which moved the states 0.11 V once the loop was slower |
+| Loads cascoded (l=2 loads, l=1 cascodes, gate from a 1 uA diode and 500 k leg) | the loads' gds was most of the node loss and moved it by 2:1 over the corners (see below) |
+| 580 ohm of res_high_po in series with each integrating capacitor | a defined loss of w R Cf^2/Ctot per node, largest at ss and low codes, where the lag is largest |
+| Ladder step 2.23% (was 1.9%), fixed capacitors 0.825 and 0.789 pF (were 0.907 and 0.871) | the process span at 27 C and 1.8 V is about 33 steps of 1.9%, which left ss or ff at an end code |
+
+The loads' gds set the loss before they were cascoded. With l=2 loads the nodes carried 20 to 30 mrad of loss (Q 42 at ff, 85 C, 1.98 V). At l=4 the loss fell to 10.3 mrad at ss and -40 C, below the 11.8 mrad of lag there (Q -333), but stayed at 29 mrad at ff, 85 C and 1.62 V (Q 43), where the loads' vdsat rises to 0.42 V and they see only 0.64 to 0.77 V. Doubling their width gave Q 54 there. Cascoded with l=0.5 cascodes the loads still gave Q 66 there, because the short cascodes had too little gain. With l=1 cascodes Q reached 112.
+
+### Budget
+
+The lag is the transconductors' own: the pole at each cascode source (w Cx/gm of the cascode, about 10 fF against 30 to 90 uS) and the non-quasi-static lag of the l=2 pairs. It is largest where the pairs carry least current (ss, -40 C). The loss is now the series resistors, dac3's output (about 5 mrad at a2 at ff and 85 C, read by moving dac3's outputs off a2), and what is left of the loads and cascodes. The resistor term scales with Cf/Ctot, so it is about twice as large at code 1 (ss) as at code 29 (ff).
+
+Terms from bench/dev/res2_q.py on the final schematic (2026-12-20), in mrad at the peak, with the codes that the bench chose:
+
+| Point | Code | Loss a2 | Loss b2 | Lag, both stages | Net 1/Q | Q (dev deck) | Q (bench) |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V | 14 | 10.35 | 5.40 | 8.34 | 7.4 | 124 | 116.3 |
+| ss, -40 C, 1.62 V | 1 | 10.95 | 7.01 | 12.58 | 5.4 | 161 | 146.3 |
+| ss, 85 C, 1.98 V | 1 | 14.83 | 9.18 | 9.94 | 14.1 | 70 | 67.6 |
+| ff, 85 C, 1.62 V | 29 | 9.72 | 6.44 | 6.63 | 9.5 | 100 | 94.4 |
+
+The lag spreads from 6.6 to 12.6 mrad and the loss from 16 to 24 mrad, so net 1/Q stays between 5 and 14 mrad. The aim of 4 to 7 mrad is met at the cold points and missed at the hot ss points by the resistor term.
+
+### Common-mode loops
+
+Phase margin and crossover of resonator2's loops from the stability bench (schematic, 2026-12-20). Every other loop of the bench is unchanged (59.9 degrees or more), and the row is met at all three corners.
+
+| Corner | Loop | Code 0 | Code 15 | Code 31 |
+|---|---|---|---|---|
+| tt | a2 | 89.5 deg, 0.446 MHz | 90.1 deg, 0.320 MHz | 90.7 deg, 0.224 MHz |
+| tt | b2 | 87.8 deg, 0.454 MHz | 88.4 deg, 0.323 MHz | 88.9 deg, 0.225 MHz |
+| ss | a2 | 89.6 deg, 0.384 MHz | 90.1 deg, 0.271 MHz | 90.5 deg, 0.188 MHz |
+| ss | b2 | 88.3 deg, 0.390 MHz | 88.8 deg, 0.274 MHz | 89.2 deg, 0.189 MHz |
+| ff | a2 | 89.8 deg, 0.535 MHz | 90.5 deg, 0.390 MHz | 91.2 deg, 0.276 MHz |
+| ff | b2 | 87.7 deg, 0.541 MHz | 88.5 deg, 0.391 MHz | 89.1 deg, 0.275 MHz |
+
+At ff and code 0 the crossovers sit at f0/4.6, just above the f0/5 aim. The slower loops leave the states' common mode to the replica feed-forward, so matching errors now show. Under mismatch the a2 and b2 common modes move by tens of millivolts, and with them the pairs' current and f0 (the trim codes of the samples below spread from 5 to 19).
+
+### Results
+
+Signed Q from the resonator2 bench (`signoff sim signoff/midnotch.toml resonator2 --corner CORNER --samples 0`, schematic, 2026-12-20), with the code that the search chose at 27 C and 1.8 V and the bench's centre error at each point:
+
+| Corner | Code | Point | Q | Centre error (%) |
+|---|---|---|---|---|
+| tt | 14 | 27 C, 1.8 V | 116.3 | 1.14 |
+| tt | 14 | -40 C, 1.62 V | 189.1 | 11.39 |
+| tt | 14 | -40 C, 1.98 V | 117.8 | 1.56 |
+| tt | 14 | 85 C, 1.62 V | 113.2 | 6.51 |
+| tt | 14 | 85 C, 1.98 V | 99.5 | 2.91 |
+| ss | 1 | -40 C, 1.62 V (corner) | 146.3 | 18.66 |
+| ss | 1 | -40 C, 1.98 V | 83.6 | 7.16 |
+| ss | 1 | 85 C, 1.62 V | 78.5 | 3.05 |
+| ss | 1 | 85 C, 1.98 V | 67.6 | 3.50 |
+| ff | 29 | -40 C, 1.62 V | 235.4 | 4.41 |
+| ff | 29 | -40 C, 1.98 V | 157.6 | 6.01 |
+| ff | 29 | 85 C, 1.62 V | 94.4 | 11.02 |
+| ff | 29 | 85 C, 1.98 V (corner) | 116.3 | 7.69 |
+
+Q is positive everywhere and at least 80 except at ss and 85 C, where the series resistors are at their largest (res high, code 1) and the lag at its smallest. The resistors are sized for the cold ss points. From w R Cf^2/Ctot they give about 17 mrad at ss and code 1, so 470 ohm in place of 580 (l=7 instead of l=9) would put ss at 85 C and 1.98 V near Q = 87 and leave ss at -40 C and 1.62 V near 280. That resize has not been run.
+
+The centre drift got worse at -40 C and 1.62 V (tt 11.4%, ss 18.7%, against 3.0% at tt before) and better at the other points of tt and ff. The states now sit at V(icg), where the old sense's drain-voltage offset held them about 45 mV higher, and the cascoded loads take 0.5 V of the 0.8 V that the states leave under a 1.62 V supply. Which of the two sets the cold, low-supply loss of f0 has not been separated yet.
+
+### Mismatch
+
+Q over the eight fixed mismatch samples at tt (`signoff sim signoff/midnotch.toml resonator2 --corner tt_027C_1v80 --samples 8 --at temp=27 --at vdd=1.8`, schematic, 2026-12-20):
+
+| Sample | Code | Q |
+|---|---|---|
+| nominal | 14 | 116.3 |
+| 1 | 5 | 115.4 |
+| 2 | 13 | 110.6 |
+| 3 | 14 | 126.9 |
+| 4 | 15 | 120.6 |
+| 5 | 12 | 103.8 |
+| 6 | 17 | 111.6 |
+| 7 | 12 | 125.2 |
+| 8 | 19 | 137.6 |
+
+Q stays positive and at least 103.8 in every sample, so q_resonator2_mismatch is met. The codes spread from 5 to 19, all inside the ladder.
+
+### Not run on this circuit
+
+The modulator bench (tone, swing and power) and the noise bench were not run on this version. The supply current changed by the common-mode sinks (4 uA less) and the load cascode leg (1 uA more), so the power should fall by about 5 uW, but no run shows it yet.
