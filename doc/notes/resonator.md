@@ -101,7 +101,7 @@ Phase margin and crossover of resonator2's loops from the stability bench (schem
 | ff | a2 | 89.8 deg, 0.535 MHz | 90.5 deg, 0.390 MHz | 91.2 deg, 0.276 MHz |
 | ff | b2 | 87.7 deg, 0.541 MHz | 88.5 deg, 0.391 MHz | 89.1 deg, 0.275 MHz |
 
-At ff and code 0 the crossovers sit at f0/4.6, just above the f0/5 aim. The slower loops leave the states' common mode to the replica feed-forward, so matching errors now show. Under mismatch the a2 and b2 common modes move by tens of millivolts, and with them the pairs' current and f0 (the trim codes of the samples below spread from 5 to 19).
+At ff and code 0 the crossovers sit at f0/4.6, just above the f0/5 aim. The slower loops leave more of the states' common mode to the replica feed-forward, so its matching errors now show. The wide spread of trim codes under mismatch (5 to 19 in the samples below) most likely comes from there, through the pairs' current, but the samples' common modes have not been read.
 
 ### Results
 
