@@ -8,8 +8,3 @@ vtp tone_p cm sin(0 {tone_amp/2} {tone_hz} {clock_start} 0 {tone_phase_deg})
 vtn tone_n cm sin(0 {-tone_amp/2} {tone_hz} {clock_start} 0 {tone_phase_deg})
 rsp tone_p vinp 500
 rsn tone_n vinn 500
-* The operating point finds the comparator's latch at its symmetric balance point, both
-* bits low. A push on the latch that ends long before the first clock starts the run
-* from a valid state.
-ikick_q 0 xdut.xcmp.q pwl(0 10u 0.1u 10u 0.2u 0)
-ikick_qb xdut.xcmp.qb 0 pwl(0 10u 0.1u 10u 0.2u 0)

@@ -9,8 +9,3 @@ ep tone_p cm sig 0 0.5
 en tone_n cm sig 0 -0.5
 rsp tone_p vinp 500
 rsn tone_n vinn 500
-* The operating point finds the comparator's latch at its symmetric balance point, both
-* bits low, which would switch every DAC's sink off. A static push on the latch settles a
-* valid state; an ideal current source adds no conductance or noise to the small signal.
-ikick_q 0 xdut.xcmp.q dc 10u
-ikick_qb xdut.xcmp.qb 0 dc 10u
