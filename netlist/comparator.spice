@@ -57,23 +57,25 @@ XMS7 qb som vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMS8 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * idle reset
-* While clk has not risen for about a microsecond, as in the operating point of every fixture,
-* the stack pulls qb low and the SR latch holds q high. The held clock makes the latch's static
-* state unique, so gmin stepping cannot leave it at its balance point. clkn releases the stack
-* on the first rising edge, before the StrongARM decides.
+* While clk has stayed low for about 0.3 us, as in the operating point of every fixture, the
+* stack pulls qb low and the SR latch holds q high. The held clock then leaves the latch a
+* single static state, so no operating-point method can stop at its balance point. clkn
+* releases the stack at the first rising edge, before the StrongARM decides.
 XMKI1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMKI2 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * own inverter on the clk pin, so the clock buffer's load is unchanged
-XMKD idle clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* empties idle in about 2 ns of every high phase (190 uA: build/gmid/nfet_01v8.csv)
-XMKL1 kleak vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMKL2 idle vss kleak vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* two in series for L=40, beyond the longest model bin: 0.2 uA (0.48 uA/um, scaled from L=4:
-* build/gmid/pfet_01v8.csv), so idle rises about 50 mV in a low phase
-XCKI idle vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* 0.2 pF
+XMKC idle clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* fills idle in about 3 ns of every high phase (60 uA: build/gmid/pfet_01v8.csv)
+XMKL idle ibg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* copy of XMD0 at a twentieth, about 0.25 uA, so idle falls 0.13 V in a low phase
+XCKI idle vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.1 pF
+XMKJ1 idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKJ2 idleb idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The static state keeps idle at 0 V, where gmin stepping also pulls it, so the stack is
+* already on while the latch first gains regeneration on the way to the operating point.
 XMK1 qb clkn kmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMK2 kmid idle vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK2 kmid idleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * three times the pull-up of qb's nor (449 against 148 uA/um at L=0.15), so qb cannot stay high
 XMKQ q vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy, matches XMK1's drain on q
