@@ -57,7 +57,7 @@ XMS7 qb som vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMS8 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * idle reset
-* While clk has stayed low for about 0.3 us, as in the operating point of every fixture, the
+* While clk has stayed low for about 0.4 us, as in the operating point of every fixture, the
 * stack pulls qb low and the SR latch holds q high. The held clock then leaves the latch a
 * single static state, so no operating-point method can stop at its balance point. clkn
 * releases the stack at the first rising edge, before the StrongARM decides.

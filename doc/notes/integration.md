@@ -2,9 +2,7 @@
 
 These are the failures met when the blocks were first put together in `netlist/midnotch.spice` and run by the sign-off benches.
 
-**Both bits low at the operating point.** The comparator's SR and retiming latches have a symmetric balance point, and the operating point of the whole modulator lands on it through gmin stepping, which drops any nodeset. With dout and doutb both low every DAC's sink is switched off while its PMOS halves still source current, so dac1 pushed 36 uA of common-mode current into a1. a1 sat at 1.33 V instead of 0.82 V, and resonator1's Q in the loaded AC fixture fell from about 100 to 5. The AC and noise fixtures push the latch with a static 10 uA source into q and out of qb, and the tone fixture does so for the first 0.2 us only. Every bench that needs the operating point checks that dout and doutb sit at opposite rails.
-
-Three ways to drop that push were tried on the loaded modulator (scratch decks, 2026-12-20). A weak always-on pull-down on qb (0.42/8 um, 7 uA) did not decide the state alone: through gmin stepping q came up high at tt but low at ss and ff, and with 0.42/2 um the ss point stayed between the rails. A nodeset on q and qb, with `itl1=2000`, was dropped by gmin stepping. The skew with an operating point taken from a simulated power-up (`optran 0 0 0 50n 20u 5u`: no Newton, gmin or source stepping, a 5 us supply ramp in 20 us of transient) brought q up high at tt, ss and ff. It was dropped again because ngspice repeats that transient before every AC analysis, and the trim sweep alone runs 33 of them: the resonator bench went from about 2 minutes to more than 28, which CI cannot carry. The push therefore stays, and the latch's own power-up state is listed as open.
+**Both bits low at the operating point.** The comparator's SR latch has a symmetric balance point, and the operating point of the whole modulator landed on it through gmin stepping, which drops any nodeset. With dout and doutb both low every DAC's sink is switched off while its PMOS halves still source current, so dac1 pushed 36 uA of common-mode current into a1. a1 sat at 1.33 V instead of 0.82 V, and resonator1's Q in the loaded AC fixture fell from about 100 to 5. For a while the fixtures pushed the latch with an ideal 10 uA source into q and out of qb. The comparator now has an idle reset that holds q high while the clock is static, so the fixtures carry no push (comparator notes, where the ways tried first are listed). Every bench that needs the operating point still checks that dout and doutb sit at opposite rails.
 
 **Input common mode.** The fixtures first biased the input at 0.9 V, while gm_input is a folded cascode built for 1.35 V. The tone run still worked, but the noise bench read 200 to 350 nV/rtHz flat over 2.3 to 2.7 MHz. All fixtures now take 1.35 V.
 
