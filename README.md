@@ -21,7 +21,7 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vinp, vinn | input | 0.5 V peak differential full scale, common mode 1.35 V |
-| clk | input | 10 MHz, 50% duty; the comparator decides on the rising edge |
+| clk | input | 10 MHz, 50% duty; the comparator decides on the rising edge. Held low for more than about 0.4 us, it resets the bit to 1 |
 | trim1_0..4, trim2_0..4 | input | 5-bit trim codes of resonator1 and resonator2 (bit 0 first), static CMOS levels |
 | dout | output | the bit, retimed on the falling edge of clk |
 
