@@ -57,17 +57,16 @@ XMS7 qb som vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMS8 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * idle reset
-* While clk has stayed low for about 0.4 us, as in the operating point of every fixture, the
-* stack pulls qb low and the SR latch holds q high. The held clock then leaves the latch a
-* single static state, so no operating-point method can stop at its balance point. clkn
-* releases the stack at the first rising edge, before the StrongARM decides.
+* Once clk has stayed low for about 0.4 us, as in every operating point, the stack pulls qb
+* low and the latch has a single static state (q high), so no operating-point method can
+* stop at its balance point. clkn lets go at the first rising edge, before the decision.
 XMKI1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMKI2 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * own inverter on the clk pin, so the clock buffer's load is unchanged
 XMKC idle clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * fills idle in about 3 ns of every high phase (60 uA: build/gmid/pfet_01v8.csv)
 XMKL idle ibg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* copy of XMD0 at a twentieth, about 0.25 uA, so idle falls 0.13 V in a low phase
+* copy of XMD0 at about a twentieth, 0.25 uA, so idle falls about 0.1 V in a low phase
 XCKI idle vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * 0.1 pF
 XMKJ1 idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -56,6 +56,7 @@ The operating point of the loaded modulator first landed on the latch's balance 
 
 | Try | Result |
 |---|---|
+| ideal 10 uA into q and out of qb (the fixtures until now) | q high at tt, but at ss, 27 C, 1.8 V q came up at 9.6 mV with dout at 0 V |
 | weak pull-down on qb, 0.42/8 um, 7 uA, always on | q high at tt, low at ss and ff through gmin stepping |
 | the same at 0.42/2 um | ss stayed between the rails |
 | nodeset on q and qb with itl1 = 2000 | dropped, both bits low |
@@ -65,6 +66,8 @@ The operating point of the loaded modulator first landed on the latch's balance 
 | skew with an operating point from a simulated power-up (optran, 5 us ramp in 20 us) | q high at every corner, resonator bench from about 2 to over 28 minutes |
 | idle reset asserted with idle high (0.2 uA pull-up, 0.2 pF) | q high, but each AC took about 15 s instead of 4 s |
 | idle reset asserted with idle low (as built) | q high, 21 gmin steps as with the push |
+
+The push therefore did not give one state at every corner. The trim search of the resonator1 bench at ss runs at 27 C and 1.8 V, so its code and every figure of that bench at ss were taken with bit = 0 and at tt with bit = 1. With the idle reset mirrored for a check (stack on q, so q low), the bench at ss, -40 C, 1.62 V gave exactly the figures of the pushed run (code 3, residual -0.07882%, Q -30.21). With the reset as built it gives code 3, residual -0.1526% and Q -58.18, so the bench's figures depend on which bit the operating point holds (resonator1 bench, ss_n40C_1v62, schematic, 2026-12-20).
 
 The rows with itl1 show why a nodeset cannot work here. Direct Newton does not converge for the modulator even without the comparator, so every operating point goes through dynamic gmin stepping. That method restarts from 0 V and applies the nodeset only until its first converged step, which is taken with 1 mS from every node to ground (ngspice, cktop.c). The latch cannot keep a state against that load, and from there the symmetric circuit follows its symmetric solution down to the balance point. `.ic` is used only for the operating point of a transient, so it does not help `op`, `ac` or `noise` either.
 
