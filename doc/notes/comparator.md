@@ -56,7 +56,7 @@ The operating point of the loaded modulator first landed on the latch's balance 
 
 | Try | Result |
 |---|---|
-| ideal 10 uA into q and out of qb (the fixtures until now) | q high at tt, but at ss, 27 C, 1.8 V q came up at 9.6 mV with dout at 0 V |
+| ideal 10 uA into q and out of qb (the fixtures until now) | bits apart, but not always with q high: at ss, 27 C, 1.8 V q came up at 9.6 mV with dout at 0 V |
 | weak pull-down on qb, 0.42/8 um, 7 uA, always on | q high at tt, low at ss and ff through gmin stepping |
 | the same at 0.42/2 um | ss stayed between the rails |
 | nodeset on q and qb with itl1 = 2000 | dropped, both bits low |
@@ -67,13 +67,20 @@ The operating point of the loaded modulator first landed on the latch's balance 
 | idle reset asserted with idle high (0.2 uA pull-up, 0.2 pF) | q high, but each AC took about 15 s instead of 4 s |
 | idle reset asserted with idle low (as built) | q high, 21 gmin steps as with the push |
 
-The push therefore did not give one state at every corner. The trim search of the resonator1 bench at ss runs at 27 C and 1.8 V, so its code and every figure of that bench at ss were taken with bit = 0 and at tt with bit = 1. With the idle reset mirrored for a check (stack on q, so q low), the bench at ss, -40 C, 1.62 V gave exactly the figures of the pushed run (code 3, residual -0.07882%, Q -30.21). With the reset as built it gives code 3, residual -0.1526% and Q -58.18, so the bench's figures depend on which bit the operating point holds (resonator1 bench, ss_n40C_1v62, schematic, 2026-12-20).
+The push therefore did not give one state at every corner. The trim search of the resonator1 bench at ss runs at 27 C and 1.8 V, so its code and every figure of that bench at ss were taken with bit = 0. With the idle reset mirrored for a check (stack on q, so q low), the bench at ss, -40 C, 1.62 V gave exactly the figures of the pushed run (code 3, residual -0.07882%, Q -30.21). With the reset as built it gives code 3, residual -0.1526% and Q -58.18, so the bench's figures depend on which bit the operating point holds (resonator1 bench, ss_n40C_1v62, schematic, 2026-12-20).
 
 The rows with itl1 show why a nodeset cannot work here. Direct Newton does not converge for the modulator even without the comparator, so every operating point goes through dynamic gmin stepping. That method restarts from 0 V and applies the nodeset only until its first converged step, which is taken with 1 mS from every node to ground (ngspice, cktop.c). The latch cannot keep a state against that load, and from there the symmetric circuit follows its symmetric solution down to the balance point. `.ic` is used only for the operating point of a transient, so it does not help `op`, `ac` or `noise` either.
 
 The first idle reset had idle at vdd in the static state, held there by a weak pull-up. At large gmin that pull-up could not hold idle up (0.2 uA into 1 Mohm is 0.2 V), so the stack was off while the latch gained its regeneration. Dynamic gmin stepping then stalled at a fold near 5.8e-8 S, most likely where the reset came on and had to flip the latch, and fell back to true gmin stepping. Turning the sense around, so that the static state has idle at 0 V, fixed it.
 
 ## Open points
+
+With the idle reset the loop bench at tt reads the bit = 1 trip point at 33.11 mV instead of 36.12 mV, and the bit = 0 trip point is unchanged at -36.12 mV (loop bench, tt_027C_1v80, schematic, 2026-12-20). The loop delay is unchanged. The down ramp of that bench starts from the operating point with bit = 1 and never toggles before the trip. On scratch copies of that deck the trip stayed at 36.12 mV without the stack, with the stack present but XMK1's gate tied to vss, with the old comparator started at bit = 1 by `.ic`, and with the reset mirrored onto q. It read 33.11 mV with the stack active in either order (XMK1 or XMK2 next to qb). The cause is not found yet.
+
+At ss, -40 C, 1.62 V, dynamic and true gmin stepping and source stepping all failed for the loaded modulator with bit = 1, and ngspice fell back to its 10 us transient operating point. That happened for the three AC runs of the resonator1 bench at that point and for the operating-point deck of the loop bench at ss. The bits were still at opposite rails, but a 10 us transient may not have settled (see the table above), so the Q of that point (-58.18) and the loop bench's figures at ss are not trusted yet. Dynamic gmin stepping stalled at a fold near 4.5e-7 S there. With the reset mirrored (bit = 0) the same scratch deck reached the operating point by true gmin stepping, as the pushed fixtures did, so holding bit = 0 instead is the next thing to try. Every other operating point of these runs was reached by gmin stepping.
+
+The pushed fixtures did not give one state either. The operating-point deck of the loop bench came up with bit = 0 at tt, ss and ff, so the common modes it measured are the mirror image of the present ones, and the DAC charges of b1 and b2 (0.15 and 0.03 uA cells) and the pulse error move with them.
+
 
 The trip point still moves from 24.3 mV at ss to 34.9 mV at ff. About half of it is the tap common mode, which follows the mirror gain of the divider supply (channel-length modulation at different drain voltages), and the rest is pair 2's smaller gain at the slow corner. A cascoded divider supply and a check against b2's real common mode from resonator2 come next.
 
