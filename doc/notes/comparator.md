@@ -40,6 +40,18 @@ With the comparator and the bias alone, a nodeset pushing the other state and ea
 
 The reset is asserted with idle at 0 V on purpose. gmin stepping starts with every node near 0 V, so the stack is already on when the latch first gets enough gain to regenerate, and the path of the operating point never has to flip the latch.
 
+The benches were run with the pushed fixtures and with the idle reset, one corner at a time (resonator1 bench and loop bench, schematic, 2026-12-20, mismatch samples left out except at ss). The trim codes did not move, and the loop delay did not move:
+
+| Figure | tt, pushed | tt, reset | ss, pushed | ss, reset | ff, pushed | ff, reset |
+|---|---|---|---|---|---|---|
+| resonator1 code | 15 | 15 | 3 | 3 | 29 | 29 |
+| resonator1 Q at the corner's point | 266.4 | 272.6 | -30.21 | -58.18 | 99.96 | 100.6 |
+| comparator delay, DAC delay (ns) | 1.5, 0.3 | 1.5, 0.3 | 2, 0.3 | 2, 0.3 | 1, 0.2 | 1, 0.2 |
+| trip points (mV) | -36.12, 36.12 | -36.12, 33.11 | -23.6, 23.6 | -24.6, 24.6 | -30.1, 30.1 | -30.1, 30.1 |
+| pulse error (%) | 0.3746 | 0.3758 | 2.624 | 2.264 | 1.277 | 1.215 |
+
+The other differences come from the bit that the operating point holds, which the push did not fix (below), and the ss columns of the reset carry the open operating-point problem at -40 C, 1.62 V. The CPU time of one trim sweep (33 AC analyses with their operating points) was 108 s against 126 s at ss, 85 C, 1.98 V and 160 s against 151 s at tt, -40 C, 1.98 V.
+
 ## Failures met
 
 A NAND SR latch driven straight from the StrongARM outputs made the decision follow the previous one for inputs up to 80 mV. The NAND input capacitance depends on the latch state, and the fast tail left almost no integration gain. Inverters now sit between the StrongARM and a NOR SR latch, and the tails are 1 um long devices that slow the integration.
