@@ -38,7 +38,7 @@ While the clock runs, idle is refilled every high phase and dips in each low pha
 
 With the comparator and the bias alone, a nodeset pushing the other state and each operating-point method forced in turn (direct Newton, source stepping, the default order), q came up high at tt, ss and ff at both temperature ends (scratch decks, 2026-12-20).
 
-The reset is asserted with idle at 0 V on purpose. gmin stepping starts with every node near 0 V, so the stack is already on when the latch first gets enough gain to regenerate, and the path of the operating point never has to flip the latch.
+The reset is asserted with idle at 0 V on purpose. gmin stepping starts with every node near 0 V, so the stack is already on when the latch first gets enough gain to regenerate, and the path of the operating point does not have to flip the latch.
 
 The benches were run with the pushed fixtures and with the idle reset, one corner at a time (resonator1 bench and loop bench, schematic, 2026-12-20, mismatch samples left out except at ss). The trim codes did not move, and the loop delay did not move:
 
@@ -50,7 +50,7 @@ The benches were run with the pushed fixtures and with the idle reset, one corne
 | trip points (mV) | -36.12, 36.12 | -36.12, 33.11 | -23.6, 23.6 | -24.6, 24.6 | -30.1, 30.1 | -30.1, 30.1 |
 | pulse error (%) | 0.3746 | 0.3758 | 2.624 | 2.264 | 1.277 | 1.215 |
 
-The other differences come from the bit that the operating point holds, which the push did not fix (below), and the ss columns of the reset carry the open operating-point problem at -40 C, 1.62 V. The CPU time of one trim sweep (33 AC analyses with their operating points) was 108 s against 126 s at ss, 85 C, 1.98 V and 160 s against 151 s at tt, -40 C, 1.98 V.
+The other differences come from the bit that the operating point holds, which the push did not fix (below), and the ss columns of the reset carry the open operating-point problem at -40 C, 1.62 V. The CPU time of one trim sweep (33 AC analyses with their operating points) was 108 s with the reset against 126 s with the push at ss, 85 C, 1.98 V, and 160 s against 151 s at tt, -40 C, 1.98 V.
 
 ## Failures met
 
