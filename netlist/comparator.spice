@@ -56,6 +56,29 @@ XMS6 qb q s5 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 XMS7 qb som vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS8 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* idle reset
+* Once clk has stayed low for about 0.4 us, as in every operating point, the stack pulls qb
+* low and the latch has a single static state (q high), so no operating-point method can
+* stop at its balance point. clkn lets go at the first rising edge, before the decision.
+XMKI1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKI2 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* own inverter on the clk pin, so the clock buffer's load is unchanged
+XMKC idle clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* fills idle in about 3 ns of every high phase (60 uA: build/gmid/pfet_01v8.csv)
+XMKL idle ibg vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* copy of XMD0 at about a twentieth, 0.25 uA, so idle falls about 0.1 V in a low phase
+XCKI idle vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.1 pF
+XMKJ1 idleb idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMKJ2 idleb idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The static state keeps idle at 0 V, where gmin stepping also pulls it, so the stack is
+* already on while the latch first gains regeneration on the way to the operating point.
+XMK1 qb clkn kmid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMK2 kmid idleb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three times the pull-up of qb's nor (449 against 148 uA/um at L=0.15), so qb cannot stay high
+XMKQ q vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* dummy, matches XMK1's drain on q
+
 * retiming latch, transparent while clk is low
 XMC1a c1p q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC1b lqb ck c1p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
