@@ -25,10 +25,10 @@ xres2 vdd vss icg_r2 ibg_r2
 xdac1 vdd vss ibg_d1 dout doutb a1p a1n dac iout=36u
 * dac2 +0.0349 x 3.0 pF x 0.17 V / 100 ns
 xdac2 vdd vss ibg_d2 dout doutb b1p b1n dac iout=0.178u
-* dac3 +1.6898 x 1.5 pF x 0.10 V / 100 ns
-xdac3 vdd vss ibg_d3 dout doutb a2p a2n dac iout=2.53u
-* dac4 -0.0232 x 1.5 pF x 0.10 V / 100 ns, outputs crossed for the sign
-xdac4 vdd vss ibg_d4 dout doutb b2n b2p dac iout=0.035u
+* dac3 and dac4 retuned by design/retune_loop.py from the loop bench at tt
+xdac3 vdd vss ibg_d3 dout doutb a2p a2n dac iout=2.75u
+* dac4 outputs crossed for the sign
+xdac4 vdd vss ibg_d4 dout doutb b2n b2p dac iout=0.0435u
 
 * comparator, direct path inside
 xcmp vdd vss ibg_cmp clk b2p b2n dout doutb comparator
