@@ -64,3 +64,7 @@ The modulator bench with these two settings then read 3.41 dB of tone error and 
 | loop | pulse error 1.2 to 2.0% at five corners, with the coefficients solved once at tt | none: the row is judged at tt, and the tone and SNDR rows judge the corners |
 
 One run could not judge its block. At ff, -40 C and 1.98 V with high resistors, the start-up bench's reference operating point (start-up legs cut, node guesses by supply) lands on the band-gap's zero-current state, with Vbg at 0.58 V. Guesses for va from 0.70 to 0.75 V and for the PMOS gates from the ss to the ff values did not move it, which points to gmin stepping dropping the guesses as it does for the comparator's latch. The transient in the same run starts the band-gap, whose current settles near 4.5 uA with va near 0.81 V, so the block starts there. The reference for that corner is still missing, and the run is counted as not met.
+
+## Loop retune after the resonator and comparator changes
+
+With the reworked resonators, the finger-per-unit DAC arrays and the comparator's idle reset in place, the loop bench at tt read a pulse error of 0.997%, against 1.0. The measured errors were dac3 -8.4%, dac4 -19.1% and the direct path -14.6%: resonator2's fixed capacitance had changed, and the idle reset moved the bit-1 trip point from 36.1 to 32.6 mV. `design/retune_loop.py` on that run asked for dac3 at 2.753 uA, dac4 at 0.0468 uA and a direct path of 40.2 mV. dac3 could not take 2.75 uA in its old units (two units of 5 uA over nref give 2.5 or 3.3 uA), so cells between 1 and 5 uA now use 0.125 uA units, and dac3 is 22 of them. dac4 went to 0.0435 uA and the divider's middle resistor from 6.1 to 7.1 kohm. The loop bench then read 0.18% at tt, with ratio errors of +0.2% (dac2), +1.1% (dac3), -0.9% (dac4) and -4.1% (direct) (loop bench, schematic, 2026-12-20).
