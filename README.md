@@ -27,34 +27,34 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-The figures below come from the transistor schematics, and from the extracted layout where a row says so. Each comes from single-bench runs of `signoff sim` on the circuit of this release (2026-12-20), named in the last column; the CI run's own figures are in its log. Noise is an ngspice `.noise` estimate with the loop open.
+The figures below come from the transistor schematics, and from the extracted layout where a row says so. Unless the last column says otherwise, each comes from the whole `signoff run` inside `bash .ci/run` on a fresh clone of commit f9f9f4f (2026-12-20), whose circuit is this release's. Noise is an ngspice `.noise` estimate with the loop open.
 
 | Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status | Run |
 |---|---|---|---|---|---|
-| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.11 dB | | met | modulator bench, tt |
-| tone_corners | 1.0 dB max | 0.11 dB | 1.26 dB (ss, -40 C, 1.62 V) | pending | modulator bench, tt, ss, ff |
-| swing_typical, largest state | 0.6 V max | 0.466 V | | met | modulator bench, tt |
-| swing_corners | 0.6 V max | 0.466 V | 0.628 V (ss) | pending | modulator bench, tt, ss, ff |
-| power | 1.0 mW max | 0.850 mW | | met | modulator bench, tt |
-| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 290.6 (27 C), 313.0 (85 C) | | pending | noise bench, tt, before the loop retune |
-| pulse_response | 1.0% max | 0.18% | typical only | met | loop bench, tt |
-| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.21 to 1.02 in samples 1 to 3 | 1.018% (sample 2) | pending | loop bench, tt, 8 samples |
-| trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.9% (ff, 85 C, 1.62 V) | pending | resonator1 bench, tt, ss, ff |
-| trim_resonator2 | 1.5% max | 1.13% at 27 C, 1.8 V | 14.5% (ff, 85 C, 1.62 V, code 31) | pending | resonator2 bench, tt, ss, ff |
-| q_resonator1, signed | 25 min | +120.6 | +66.2 (ff, 85 C, 1.98 V) | met | resonator1 bench, tt, ss, ff |
-| q_resonator1, extracted | 25 min | +97.4 (code 8) | +66.1 (ff, code 23); not measured at ss (code 0 leaves the centre 8.7% low) | pending | `signoff run signoff/resonator1.toml`, before the loop retune |
-| q_resonator1_mismatch (own row) | positive, 8 seeds | samples 1 and 2: 85.8, 129.6 | | expected met, samples 3 to 8 run in CI | resonator1 bench, tt |
-| q_resonator2, signed | 25 min | +103.1 | +82.2 (ff, 85 C, 1.98 V) | met at tt and ff, ss in CI | resonator2 bench, tt, ss, ff |
-| q_resonator2_mismatch (own row) | positive, 8 seeds | 103.8 to 137.6 | | met | resonator2 bench, tt, 8 samples, before the loop retune |
-| stability, phase margin | 45 deg min | 64.0 deg | 64.0 deg (tt, resonator1's a1 loop at code 0) | met | stability bench, tt, ss, ff |
-| startup_time, DAC cells included | 20 us max | 21.9 us (dac1, 10 us ramp) | 26.6 us (ss) | pending | startup bench |
-| startup_state | 0.98 to 1.02 | 0.99994 | 0.99958 (ff) | met | startup bench |
+| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.11 dB | | met | CI run |
+| tone_corners | 1.0 dB max | 0.11 dB | 1.26 dB (ss, -40 C, 1.62 V) | pending | CI run |
+| swing_typical, largest state | 0.6 V max | 0.466 V | | met | CI run |
+| swing_corners | 0.6 V max | 0.466 V | 0.628 V (ss) | pending | CI run |
+| power | 1.0 mW max | 0.850 mW | | met | CI run |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 291.5 (27 C), 321.9 (85 C) | 349.8 (ss, 85 C run) | pending | CI run |
+| pulse_response | 1.0% max | 0.18% | typical only | met | CI run |
+| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.21 to 1.02 | 1.018% (sample 2) | pending | CI run |
+| trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.9% (ff, 85 C, 1.62 V) | pending | CI run |
+| trim_resonator2 | 1.5% max | 1.13% at 27 C, 1.8 V | 14.7% (ss, -40 C, 1.62 V) | pending | CI run |
+| q_resonator1, signed | 25 min | +120.6 | +66.2 (ff, 85 C, 1.98 V) | met | CI run |
+| q_resonator1, extracted | 25 min | +122.7 (code 10) | +66.3 (ff, code 24); not measured at ss (code 0 leaves the centre 4.97% low) | pending | CI run, `signoff run signoff/resonator1.toml` |
+| q_resonator1_mismatch (own row) | positive, 8 seeds | 85.8 to 137.0 | | met | CI run |
+| q_resonator2, signed | 25 min | +103.1 | +82.2 (ff, 85 C, 1.98 V) | met | CI run |
+| q_resonator2_mismatch (own row) | positive, 8 seeds | 86.5 to 123.0 | | met | CI run |
+| stability, phase margin | 45 deg min | 64.0 deg | 64.0 deg (tt, resonator1's a1 loop at code 0) | met | CI run |
+| startup_time, DAC cells included | 20 us max | 21.9 us (dac1, 10 us ramp) | 26.5 us (ss) | pending | CI run |
+| startup_state | 0.98 to 1.02 | 0.99994 | 0.99954 | met | CI run |
 | sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built | |
 | logic_bench, logic_reset, flow_* | | | | logic not built | |
 
 Q at points of the trim rows that no Q row judges still falls low where gm_input's outputs leave saturation (resonator1 13.9 at ff, 85 C, 1.62 V and 34.7 at tt, 85 C, 1.62 V). The six crossed corners of `make crossed` are recorded in doc/notes/crossed_corners.md and the integration notes.
 
-resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (334 devices in Netgen's count, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre about seven codes down (Q stays positive at tt and ff, +97.4 and +66.1), and at ss the ladder cannot reach fs/4, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
+resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (334 devices in Netgen's count, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre about seven codes down (Q stays positive at tt and ff, +122.7 and +66.3 in the CI run), and at ss the ladder cannot reach fs/4, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
 
 Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. The revised first stage that the noise row needs was planned and reviewed before it was built. The review (rows F1 to F9 of the design review table) showed that the plan cannot meet the noise row within the power row with this kit's NMOS noise, so the first stage is still the first circuit's.
 
@@ -83,7 +83,7 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
 | `make headroom` | the operating point at ss, -40 C, 1.62 V with 0.3 V held differentially on every state, with every device's Vds - Vdsat |
 | `make crossed` | every block's short bench at six crossed corners outside sign-off, written to doc/notes/crossed_corners.md |
 
-`bash .ci/run` is what CI runs. Its last whole run took 1858 s on 8 cores, before this release added the mismatch rows, the DAC cells in the startup bench and resonator1's own configuration.
+`bash .ci/run` is what CI runs. Its whole run on a fresh clone of f9f9f4f took 3564 s on 8 cores (3324 s of it the modulator's configuration), against the 30-minute aim.
 
 ## Tools
 
