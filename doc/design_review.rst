@@ -69,7 +69,7 @@ Where the covering part is not built yet, the row says so and the part stands in
      - An integrator whose input and output common modes are equal has no headroom window at ss, -40 C, 1.62 V.
      - blocks tone at corners
      - Every state sits near V(icg), 0.79 to 0.94 V over the corners, and each stage reads one node and drives the other through NMOS pairs with PMOS loads and cascodes, as the resonator notes describe. The tone runs at ss, -40 C, 1.62 V and at ff stay within 0.6 V of swing but for ff (0.62 V).
-     - ``modulator`` bench at every corner. The operating point with 0.3 V forced on each state at ss, -40 C, 1.62 V has not been run yet; it is listed in ``signoff/pending``.
+     - ``modulator`` bench at every corner. ``make headroom`` runs the operating point with 0.3 V forced on each state at ss, -40 C, 1.62 V; on the circuit before resonator2's cascoded loads it left 12 devices in triode (integration notes), and it has not been run on the present circuit.
    * - R12
      - gm_input with a 75 uA tail gives HD3 of -49 dBc at -4 dBFS.
      - costs SNDR and IM3 margin
