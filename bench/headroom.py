@@ -22,7 +22,7 @@ NOT_JUDGED = (r"^xdut\.xcmp\.", r"^xdut\.xdec\d\.", r"\.xstartcore\.", r"\.xstar
 SWITCH_L_M = 0.2e-6
 
 METHOD = ("Each state is held by a floating 0.3 V source between its p and n sides, so the common-mode "
-          "loops still set the common modes. The clock is held low and the latch is pushed to a valid bit, "
+          "loops still set the common modes. The clock is held low, so the comparator's idle reset holds the bit at 1, "
           "as in the resonator fixture; both signs of the hold are run, with trim codes 15 and 15.")
 
 
