@@ -51,7 +51,7 @@ The states held their common modes (a1 0.665 V, b1 0.859 V, a2 0.917 V, b2 0.901
 
 The modulator bench with these two settings then read 3.41 dB of tone error and a 1.027 V swing at ss, -40 C, 1.62 V, and 0.573 dB, 0.548 V at ff (modulator bench, schematic, 2026-12-20), where the last CI run with the default settings read 0.30 dB at ss. The bench is back on ngspice's defaults, so the tone run is not faster yet.
 
-On the circuit of this release's CI run (f9f9f4f, with the reworked resonators and the comparator's idle reset in place of the push), `make headroom` found 10 devices in triode, worst -33 mV: resonator2's input pair xmgcp/xmgcn (-33 mV) and its replicas (-2 mV), resonator1's a1-to-b1 pair xmbap/xmban (-15 mV) and resonator1's common-mode tails xmtbp/xmtbn (-17 mV) and xmtap/xmtan (0 mV). resonator2's b2-to-a2 pairs, which read -76 mV before, now keep their margin under the cascoded loads.
+On the circuit of this release's CI run (f9f9f4f, with the reworked resonators and the comparator's idle reset in place of the push), `make headroom` found 10 devices in triode, worst -33 mV: resonator2's input pair xmgcp/xmgcn (-33 mV) and its replicas (-2 mV), resonator1's a1-to-b1 pair xmbap/xmban (-15 mV) and resonator1's common-mode tails xmtbp/xmtbn (-17 mV) and xmtap/xmtan (0 mV). resonator2's other pairs and replicas, which read -76 to -32 mV before, now sit at the edge, +3 to +50 mV.
 
 ## Crossed corners
 
