@@ -173,10 +173,15 @@ def centre_and_q(path):
     if data.ndim != 2 or data.shape[1] < 3 or data.shape[0] < 5:
         raise TrimError(f"the AC result {path} is short or garbled")
     frequency, response = data[:, 0], data[:, 1] + 1j * data[:, 2]
+    return peak_centre_and_q(frequency, response, path)
+
+
+def peak_centre_and_q(frequency, response, source="the sweep"):
+    """Centre and signed Q of a complex response sampled around its peak."""
     magnitude = np.abs(response)
     peak = int(np.argmax(magnitude))
-    if peak in (0, len(frequency) - 1):
-        raise TrimError(f"no resonance peak inside the sweep in {path}")
+    if peak < 2 or peak > len(frequency) - 3:
+        raise TrimError(f"no resonance peak inside the sweep in {source}")
     # parabola through the peak in dB
     y = 20 * np.log10(magnitude[peak - 1:peak + 2])
     x = frequency[peak - 1:peak + 2]

@@ -3,8 +3,12 @@
 import argparse
 import os
 import subprocess
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from design import trim_search  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
@@ -108,15 +112,7 @@ def analyse(workdir):
     f, za_a, zb_a = load(os.path.join(workdir, "inja.txt"))
     _, za_b, zb_b = load(os.path.join(workdir, "injb.txt"))
     za_a, zb_a, za_b, zb_b = (z / 1e-6 for z in (za_a, zb_a, za_b, zb_b))
-    magnitude = np.abs(zb_a)
-    peak = int(np.argmax(magnitude))
-    y = 20 * np.log10(magnitude[peak - 1:peak + 2])
-    x = f[peak - 1:peak + 2]
-    a, b, _ = np.polyfit(x - x[1], y, 2)
-    centre = x[1] - b / (2 * a)
-    phase = np.unwrap(np.angle(zb_a))
-    slope = np.polyfit(f[peak - 2:peak + 3] - centre, phase[peak - 2:peak + 3], 1)[0]
-    q = -0.5 * centre * slope
+    centre, q = trim_search.peak_centre_and_q(f, zb_a)
     # admittance matrix of the two state ports, nearest point to the centre
     k = int(np.argmin(np.abs(f - centre)))
     z = np.array([[za_a[k], za_b[k]], [zb_a[k], zb_b[k]]])
