@@ -109,8 +109,8 @@ FIXED = """
 Ca    a1p  a1n  45.17  16
 Cgap  a1p  vss  49.93  16
 Cgan  a1n  vss  49.93  16
-Cgbp  b1p  vss  24.60  8
-Cgbn  b1n  vss  24.60  8
+Cgbp  b1p  vss  16.52  8
+Cgbn  b1n  vss  16.52  8
 """
 # columns of the two arrays, left to right, each mirrored about its centre
 A1_ARRAY = ["Cgap", "Cgan", "Ca", "Ca", "Cgan", "Cgap"]

@@ -9,7 +9,7 @@
 * finger per unit. Drawn as single wide fingers they did not behave as their units in the
 * models: at ss, -40 C, dac2 and dac4 lost 37% and 41% of their current against the same
 * arrays copied with m, and the tone at ss read 3.4 dB low.
-* Cells from 1 to 5 uA take 0.125 uA units, so dac3's 2.75 uA is 22 of them.
+* Cells from 1 to 5 uA take 0.125 uA units, so dac3's 2.625 uA is 21 of them.
 .param iunit = {iout >= 5u ? 1u : (iout >= 1u ? 0.125u : iout)}
 .param nref = {floor(5u/iunit + 0.5)}
 .param ntail = {floor(iout/iunit + 0.5)}

@@ -23,23 +23,22 @@ xres2 vdd vss icg_r2 ibg_r2
 * feedback DACs, currents from the loop solver at the 1.8 ns loop delay measured at tt
 * dac1 +1.1102 x 19.1 pF x 0.17 V / 100 ns
 xdac1 vdd vss ibg_d1 dout doutb a1p a1n dac iout=36u
-* dac2 +0.0349 x 3.0 pF x 0.17 V / 100 ns
-xdac2 vdd vss ibg_d2 dout doutb b1p b1n dac iout=0.178u
-* dac3 and dac4 retuned by design/retune_loop.py from the loop bench at tt
-xdac3 vdd vss ibg_d3 dout doutb a2p a2n dac iout=2.75u
+* dac2 to dac4 retuned by design/retune_loop.py from the loop bench at tt, resonator1 extracted
+xdac2 vdd vss ibg_d2 dout doutb b1p b1n dac iout=0.158u
+xdac3 vdd vss ibg_d3 dout doutb a2p a2n dac iout=2.625u
 * dac4 outputs crossed for the sign
-xdac4 vdd vss ibg_d4 dout doutb b2n b2p dac iout=0.0435u
+xdac4 vdd vss ibg_d4 dout doutb b2n b2p dac iout=0.0416u
 
 * comparator, direct path inside
 xcmp vdd vss ibg_cmp clk b2p b2n dout doutb comparator
 
 * wire loads
-* The drawn resonator1 extracts 0.24 to 0.28 pF on each b1 net, against the 30 fF estimate
-* here; the estimate stays until the schematic is redesigned to take the drawn wiring.
+* resonator1's own wiring comes with its extracted layout. What is left on a1 and b1 is the
+* top-level wiring to gm_input, dac1 and resonator2 (a1) and to dac2 (b1).
 cw_a1p a1p vss 50f
 cw_a1n a1n vss 50f
-cw_b1p b1p vss 30f
-cw_b1n b1n vss 30f
+cw_b1p b1p vss 10f
+cw_b1n b1n vss 10f
 cw_a2p a2p vss 30f
 cw_a2n a2n vss 30f
 cw_b2p b2p vss 40f

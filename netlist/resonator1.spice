@@ -32,7 +32,7 @@ XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 
 * Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
 * l=5.5 is a Q setting. The stage's own lag (about 1.3% at 2.5 MHz) offsets most of the a1 and b1
 * loss, which leaves 1/Q near 0.8% at typical (budget in the resonator notes).
-XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ gm 290 uS at gm/ID 6.4, 2.0 uA/um: nfet_01v8.csv
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 45 uA at 2.0 uA/um, gm/ID 6.2 at l=5.5, about 280 uS: nfet_01v8.csv
 XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches Mabp
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
 XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ one quarter of Mabp
@@ -74,7 +74,7 @@ XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=1 ad=3.248 as=3.248
 * signal as common mode. The class-AB stage turns b1 common mode back into a1 current, which lagged
 * enough to make Q negative at -40 C. The sense runs near gm/ID 10 on lvt devices, so it stays
 * linear over that offset with the old headroom, and the loop gain is halved so it crosses below 2.5 MHz.
-XMcbp pcmb b1p cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.5 uA at 0.6 uA/um, gm/ID 10, vgs 0.62 at l=8: nfet_01v8_lvt.csv
+XMcbp pcmb b1p cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 0.5 uA at 0.6 uA/um, gm/ID 9.4, vgs 0.62 at l=8: nfet_01v8_lvt.csv
 XMcrbp vdd icg cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
 XMcbn pcmb b1n cmb1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
 XMcrbn vdd icg cmb1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
@@ -157,6 +157,8 @@ XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=45.17 l=45.17 $ 4.11 pF floating, 13.6 
 * set the common-mode loop crossover at code 0, where the ladder adds no common-mode load.
 XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
-XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 $ 1.22 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0 with the l=5.5 gates
-XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=24.60 l=24.60 $ 1.22 pF, all of b1 fixed capacitance, 2.26 pF per side at code 0 with the l=5.5 gates
+* The b1 share leaves room for the drawn b1 wiring and the narrower drawn fingers, so the
+* extracted block trims at codes 5, 16 and 29 (ss, tt, ff). The schematic alone trims about six codes higher.
+XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 $ 0.55 pF, with the l=5.5 gates and 0.25 pF of drawn wiring 1.85 pF per side at code 0
+XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 $ matches Cgbp
 .ends resonator1
