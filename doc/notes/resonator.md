@@ -12,7 +12,9 @@ resonator1's Q is the small difference of three terms, each near 1.5% to 2% of t
 
     1/Q = loss_a + loss_b - lag
 
-loss_a and loss_b are the real parts of the a1 and b1 node admittances over their imaginary parts (every output conductance on the node, the loads of the next stages and the ladder switches included), and lag is the phase of the product of the two transadmittances, b1 to a1 and a1 to b1, away from -180 degrees. `bench/dev/res1_budget.py` measures all three inside the loaded modulator, with the bit held as in the resonator bench. It injects a differential current at a1 and then at b1, inverts the 2 by 2 impedance matrix at the centre and prints the terms. The sum agrees with the pole found from the matrix.
+loss_a and loss_b are the real parts of the a1 and b1 node admittances over their imaginary parts (every output conductance on the node, the loads of the next stages and the ladder switches included), and lag is the phase of the product of the two transadmittances, b1 to a1 and a1 to b1, away from -180 degrees. `bench/dev/res_budget.py` measures all three inside the loaded modulator for either resonator, with the bit held as in the resonator bench. It injects a differential current at each state in turn, inverts the 2 by 2 impedance matrix at the centre and prints the terms, and with `--common-mode` it adds a common-mode current at each state and prints the 4 by 4 paths. The sum agrees with the pole found from the matrix.
+
+The tables in these notes were read with two earlier decks, one for each resonator, which ran ngspice without the sign-off's compatibility settings (`ngbehavior=hsa`). The joined deck takes them. At tt, 27 C, codes 16 and 16 on the present schematics the difference is large enough to matter: resonator2 reads Q = 115.6 with them and 83.7 without (the resonator2 bench read 103.1), and resonator1 2.838 MHz and Q = 228 against 2.769 MHz and 172 (dev deck runs of 2026-12-20).
 
 The a1 loss is the largest term and comes about half from resonator1 (the class-AB pair and the PMOS loads, l = 2) and half from gm_input's folded-cascode outputs and dac1. It rises at 85 C, mostly through gm_input's fold cascodes (l = 0.5), whose output conductance triples from -40 C to 85 C. The lag comes mostly from the b1-to-a1 stage, a transcapacitance lag that grows with L squared, so the length of Mabp (l = 5.5) is the Q setting. That stage runs in strong inversion, so its lag moves little with temperature. The a1-to-b1 pair (l = 2, moderate inversion) lags 0.2% to 0.3%, more when cold.
 
@@ -77,11 +79,40 @@ At ss (res and cap high) the worst drift over temperature and supply is -5.1% fo
 
 The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 29 (ss, tt, ff at 27 C and 1.8 V), and resonator2 at codes 1, 15 and 31, so resonator2 has lost its two-code margin at both ends. Its ladder needs a wider range, or its ibg share has to shrink. Q at 85 C and 1.62 V stays below 50 for resonator2, as it did before the change (36 at tt, 18 at ff, against 35 and 21 before), and resonator2 reads 45 at ff, 27 C and 1.62 V (42 before).
 
+## Supply sensitivity of resonator1, extracted
+
+With the extracted block at its 27 C code, the resonator1 bench reads these centre moves at tt (`signoff sim signoff/midnotch.toml resonator1 --corner tt_027C_1v80 --samples 0`, extracted, code 16, 2026-12-20):
+
+| Point | Centre move (%) | Q |
+|---|---|---|
+| 27 C, 1.8 V | 0 | 155.8 |
+| -40 C, 1.62 V | -7.10 | 200.1 |
+| -40 C, 1.98 V | -1.38 | 193.7 |
+| 85 C, 1.62 V | -4.42 | 34.0 |
+| 85 C, 1.98 V | -0.97 | 140.4 |
+
+At 1.98 V the two temperature ends sit within 1.4% of the 27 C centre, so the supply now carries most of the error, 5.7% over the supply range at -40 C and 3.4% at 85 C. Operating points of the extracted block at ss, -40 C, with the bit held (scratch decks from the bench's own netlists, 2026-12-20) show where it comes from. From 1.62 to 1.98 V the a1 common mode rises by 12 mV while V(icg), its reference, moves by 1 mV. The a1-to-b1 pair has no tail, so its current follows its gate, and at gm/ID near 12 the 12 mV lift the pair current from 2.75 to 3.18 uA a side (+15.6%) and its gm by 8.5%. The b1 common mode rises by 10 mV as well, and the class-AB stage's mean gm follows it by 5.6%. Together they move f0 by about 7%. The a1 error has the cause recorded in the bias notes: the a1 loads gain 1.2 uA a side over the supply through their output conductance, and the common-mode loop corrects that with only about 110 uS a side.
+
+The pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of pair current, so the 0.2% aim for the supply term asks for the a1 common mode to hold within about 0.3 mV. No loop of the present kind does that. The stage needs its current set by a tail, or loads whose current does not follow the supply, and both change the plan. That rework has not been started.
+
+The extracted block also drifts further with temperature at ss than its schematic: -9.6% against -2.9% at -40 C and 1.62 V, code 5 and code 11 (resonator1 bench of signoff/resonator1.toml, extracted and `--schematic`, same netlists, 2026-12-20). In the same decks the a1-to-b1 pair's gm falls to 0.835 of its 27 C value when drawn, against 0.883 in the schematic, and the class-AB stage's to 0.962 against 1.063. The schematic writes most devices as one finger, while the layout draws 2 to 8 narrower fingers. The models bin on the finger width, and one 22 um finger of Mabp carries 17% more current than eight 2.75 um fingers at the same bias (0.7 V gate, 0.5 V drain, ss, 27 C, scratch deck). The schematic should carry the layout's finger counts before the temperature law is tuned again.
+
+## Attempts on the trim rows
+
+| Attempt | What changed | trim_resonator1 worst (%) | trim_resonator2 worst (%) | Run |
+|---|---|---|---|---|
+| 1 | Pairs on the constant-gm current alone | fixed-code drift +14 and -11 | fixed-code drift +21 and -16 | resonator drift decks, tt, schematic |
+| 2 | Pairs on icg less half of ibg, cascode headroom (Temperature drift above) | 7.95 (ff, 85 C, 1.62 V) | 11.86 (ff, 85 C, 1.62 V) | CI run of the first circuit, schematic |
+| 3 | Cascode on the bias core's M2 side, supply span of icg 2.2% to 0.3% (bias notes) | 7.9 (ff, 85 C, 1.62 V) | 14.7 (ss, -40 C, 1.62 V) | CI run of f9f9f4f, schematic |
+| 4 | resonator1 drawn and extracted, b1 fixed capacitance resized so every corner trims | 8.1 at tt (-40 C, 1.62 V), ss and ff in the CI run | unchanged circuit | resonator1 bench, tt, extracted |
+
+Each attempt moved the temperature term, and none touched the supply term inside the resonators, which is now the larger one (section above).
+
 ## resonator2 Q and common-mode loops
 
 resonator2 is now judged where the modulator uses it: the resonator2 bench trims it inside the loaded modulator with the clock held low, so the bit rests and dac3's 2.53 uA sits on one side of a2. The loop answers that static current with about 0.12 V of differential offset on b2 (dac3's current over the b2-to-a2 transconductance, 10 uS at tt). In operation b2 swings by the same order, so the resonator has to keep its Q with b2 well off balance, and the bench checks exactly that.
 
-We read the loss and lag terms with bench/dev/res2_q.py. It injects a differential current at a2 and at b2 in the loaded modulator, inverts the 2 by 2 impedance matrix at the peak and splits 1/Q into the loss tangent of each node, Re(Y)/Im(Y), less the phase lag of each transconductance. The split agrees with the phase-slope Q of the same deck, and with the bench, within about 10%. With a common-mode current at each node as well, the 4 by 4 matrix shows the paths between differential and common mode.
+We read the loss and lag terms with bench/dev/res_budget.py (then a deck of its own for resonator2). It injects a differential current at a2 and at b2 in the loaded modulator, inverts the 2 by 2 impedance matrix at the peak and splits 1/Q into the loss tangent of each node, Re(Y)/Im(Y), less the phase lag of each transconductance. The split agrees with the phase-slope Q of the same deck, and with the bench, within about 10%. With a common-mode current at each node as well, the 4 by 4 matrix shows the paths between differential and common mode.
 
 ### Why the loaded Q was negative
 
@@ -120,7 +151,7 @@ The loads' gds set the loss before they were cascoded. With l=2 loads the nodes 
 
 The lag is the transconductors' own: the pole at each cascode source (w Cx/gm of the cascode, about 10 fF against 30 to 90 uS) and the non-quasi-static lag of the l=2 pairs. It is largest where the pairs carry least current (ss, -40 C). The loss is now the series resistors, dac3's output (about 5 mrad at a2 at ff and 85 C, read by moving dac3's outputs off a2), and what is left of the loads and cascodes. The resistor term scales with Cf/Ctot, so it is about twice as large at code 1 (ss) as at code 29 (ff).
 
-Terms from bench/dev/res2_q.py on the final schematic (2026-12-20), in mrad at the peak, with the codes that the bench chose:
+Terms from the earlier resonator2 deck on the final schematic (2026-12-20, without the compatibility settings), in mrad at the peak, with the codes that the bench chose:
 
 | Point | Code | Loss a2 | Loss b2 | Lag, both stages | Net 1/Q | Q (dev deck) | Q (bench) |
 |---|---|---|---|---|---|---|---|
