@@ -58,42 +58,31 @@ The thermometer code fills the ladder slots from the middle of the two columns o
 
 ## Results
 
-All figures are from `signoff run signoff/resonator1.toml -j 2` and `signoff sim` runs on 2026-12-20. The rest of the modulator is the bench's fixture and stays schematic. The whole run took 7 min 29 s on two cores of a shared machine (DRC 32 s, LVS 8 s, extraction 8 s, the Q bench at three corners 439 s, the fault 7 s), and its verdict was SIGNOFF OPEN with the Q row listed in signoff/pending.
+`signoff run signoff/resonator1.toml -j 1` (2026-12-20, on the commit that put the extracted block into the modulator's configuration) passed DRC, LVS, extraction and the layout fault, and its Q row. The rest of the modulator is the bench's fixture and stays schematic.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS, Magic and netgen | 295 devices and 39 ports match |
-| Extracted wiring | 2781 fF in all |
+| LVS, Magic and netgen | match |
+| Extracted wiring | 2715 fF in all, area 95206 um2 |
+| Layout fault (ladder_gate_open) | caught by lvs |
 
 | Net | Wiring (fF) | To vss | Largest other |
 |---|---|---|---|
-| a1p | 410 | 214 | a1n 71 |
-| a1n | 397 | 215 | a1p 71 |
-| b1p | 279 | 177 | b1n 30 |
-| b1n | 239 | 145 | b1p 30 |
+| a1p | 412 | 214 | a1n 71 |
+| a1n | 396 | 214 | a1p 71 |
+| b1p | 278 | 162 | b1n 46 |
+| b1n | 229 | 121 | b1p 46 |
 
-The couplings between the a1 and b1 nets are 1 to 5.5 fF each.
+Q and trim code of the extracted block from the same run (resonator1 bench, code chosen at 27 C and 1.8 V, figures at the corner's own temperature and supply):
 
-Q and trim code from the resonator bench (`python3 bench/resonator.py resonator1`):
-
-| Corner | Schematic code | Schematic Q | Extracted code | Extracted Q |
-|---|---|---|---|---|
-| tt, 27 C, 1.8 V | 15 | +275.1 | 7 | -87.7 |
-| ss, -40 C, 1.62 V, res and cap high | 3 | -29.8 | none | not measured |
-| ff, 85 C, 1.98 V, res and cap low | 29 | +100.3 | 23 | +97.4 |
-
-The schematic figures are from `signoff sim signoff/resonator1.toml resonator1 --schematic` at each corner with the netlists of this commit (no b1 wire load). At ss the extracted resonator1 sits 10.5% below fs/4 with every unit off, so the trim search stops at code 0 and the bench gives no Q. The row stays in signoff/pending.
-
-With the b1 common-mode sense and the b1-to-a1 stage of the resonator notes (Failures met, negative Q at -40 C with the bit held), `signoff run signoff/resonator1.toml -j 1` of 2026-12-20 passed DRC, LVS and extraction and read the extracted Q below. ss still stops at code 0, now 8.7% below fs/4.
-
-| Corner | Extracted code | Extracted Q | centre_error_pct |
+| Corner | Code | Q | Centre error (%) |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 8 | +97.4 | 0.91 |
-| ss, -40 C, 1.62 V, res and cap high | none | not measured | |
-| ff, 85 C, 1.98 V, res and cap low | 23 | +66.1 | 2.73 |
+| tt, 27 C, 1.8 V | 16 | +157.1 | 1.02 |
+| ss, -40 C, 1.62 V, res and cap high | 6 | +300.6 | 11.19 |
+| ff, 85 C, 1.98 V, res and cap low | 29 | +73.5 | 4.45 |
 
-signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`signoff sim signoff/midnotch.toml resonator1 --corner tt_027C_1v80` runs the netlist that Magic wrote). In the whole modulator at tt (`signoff sim signoff/midnotch.toml modulator --corner tt_027C_1v80`, resonator1 at code 7) the -6 dBFS tone reads 0.37 dB low, the largest state is 0.519 V and the power 0.878 mW, so tone_typical, swing_typical and power still hold there. At ss the benches of that configuration that trim resonator1 (modulator, resonator1, resonator2 and noise) use the same trim search, which stops at code 0 as above.
+The Q row (at least 25) is met at every corner. The centre errors belong to the trim row of the modulator's configuration, which still misses (resonator notes, Supply sensitivity of resonator1). signoff/midnotch.toml gives resonator1 its layout, so every bench there simulates this extracted netlist. The top level keeps 50 fF on each a1 net and 10 fF on each b1 net for the wiring between the blocks.
 
 ## Failures met
 
@@ -107,7 +96,7 @@ signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`si
 
 **Plates under the straps.** One plate under each whole array put the b1 straps over vss m3 between the units. Unit plates joined at the column edges, together with the 1 um straps, cut b1p from 315 fF to 279 fF.
 
-**Q flips and the ladder runs out (open).** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn fingers are narrower than the schematic's single wide devices, which the models give other parameters (two 0.83 um fingers of Mbap carry 5.5% less current than one 1.66 um finger at 0.8 V on the gate and 0.4 V on the drain, `bench/dev/res1_finger_width.sp` at tt). `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
+**Q flips and the ladder runs out.** Extracted, resonator1 trims 8 codes lower at tt than its schematic, its Q turns negative, and at ss its centre falls below the ladder's reach. Two things move it. The b1 wiring (0.24 to 0.28 pF a side, against 2.26 pF at code 0) lowers the centre, and the drawn fingers are narrower than the schematic's single wide devices, which the models give other parameters (two 0.83 um fingers of Mbap carry 5.5% less current than one 1.66 um finger at 0.8 V on the gate and 0.4 V on the drain, `bench/dev/res1_finger_width.sp` at tt). `bench/dev/res1_fingers.py` (tt, 27 C, 1.8 V, codes 7 and 15, hsa mode as in the sign-off runs) separates the causes. The split rows are the schematic with one group of devices drawn as separate instances of the layout's finger width.
 
 | Netlist | Centre, code 7 (MHz) | Q, code 7 | Centre, code 15 (MHz) | Q, code 15 |
 |---|---|---|---|---|
@@ -120,3 +109,6 @@ signoff/midnotch.toml now simulates the extracted resonator1 in every bench (`si
 | extracted | 2.511 | -87.7 | 2.190 | -78.4 |
 
 The schematic's own Q changes sign between codes 7 and 15, so its net phase at the centre (1/Q) is within about 0.4% of zero, while three of the four groups move 1/Q by 1.0% to 1.6%. The common-mode devices also lower the centre by 3.4%. None of this can be taken out in the layout, since a matched pair needs at least two fingers each. The schematic needs its devices sized as the fingers that are drawn (a row of `DEVICES` gives them), room for about 0.3 pF of wiring on each state node in its ladder range, and a phase budget that holds Q positive against both.
+
+The fix was to size b1's fixed capacitors for the drawn block. Cgbp and Cgbn went from 1.22 to 0.55 pF, the difference being the b1 wiring and the lower gm of the drawn fingers, so the extracted block trims at codes 6, 16 and 29 at ss, tt and ff. The tt code is the one the loop was designed at, so a1 carries the capacitance that dac1's coefficient assumes, and the loop was retuned for the new b1 (dac2 0.178 to 0.158 uA, dac3 2.75 to 2.625 uA, dac4 0.0435 to 0.0416 uA, direct path 7.1 to 7.0 kohm, design/retune_loop.py on a loop bench run at tt with the extracted block, which read a pulse error of 0.75% before the retune). The schematic alone now trims about six codes higher than the drawn block. A one-finger device of the schematic and the same width drawn as fingers still differ in the models (a scratch check in the resonator notes, Supply sensitivity of resonator1), so the schematic should carry the layout's finger counts.
+
