@@ -17,57 +17,57 @@ XMpd x t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=
 * The icg diode carries icg less half of ibg. The pairs run at twice the core's density and
 * lose gm/ID as they warm, so they need a current that rises faster than icg alone.
 XMicg icg icg vss vss sky130_fd_pr__nfet_01v8 w=1.24 l=4 nf=1 ad=0.360 as=0.360 pd=3.06 ps=3.06 $ 2.5 uA at 2.04 uA/um, vgs 0.8, l=4: build/gmid/nfet_01v8.csv
-XMsub icg ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.060 as=4.060 pd=28.58 ps=28.58 $ half of Mibg, 2.5 uA off the icg pin, weak inversion like Mibg: nfet_01v8.csv
-XMibg ibg ibg vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ weak inversion, 0.18 uA/um, gm/ID 18.7: nfet_01v8.csv
+XMsub icg ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ half of Mibg, 2.5 uA off the icg pin, weak inversion like Mibg: nfet_01v8.csv
+XMibg ibg ibg vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45 $ weak inversion, 0.18 uA/um, gm/ID 18.7: nfet_01v8.csv
 
 * cascode gate
 * vcn sits near 1.15 V so the pair drains stay above 0.33 V. With the drains near 0.2 V the
 * pairs ran in triode, where gm follows mobility and not the current.
-XMbsink pbias ibg vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ copy of ibg, 5 uA
-XMbdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.44 uA/um at vsg 0.8, l=2: pfet_01v8_lvt.csv
-XMbsource vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as Mbdiode, 5 uA
+XMbsink pbias ibg vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45 $ copy of ibg, 5 uA
+XMbdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=2 ad=0.761 as=0.761 pd=6.12 ps=6.12 $ 1.44 uA/um at vsg 0.8, l=2: pfet_01v8_lvt.csv
+XMbsource vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=2 ad=0.761 as=0.761 pd=6.12 ps=6.12 $ same as Mbdiode, 5 uA
 XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 pd=1.76 ps=1.76 $ vgs 1.1 at 8.5 uA/um, l=4: nfet_01v8.csv
 
 * b1 to a1, class AB
 * Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
 * l=5.5 is a Q setting. The stage's own lag (about 1.3% at 2.5 MHz) offsets most of the a1 and b1
 * loss, which leaves 1/Q near 0.8% at typical (budget in the resonator notes).
-XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 45 uA at 2.0 uA/um, gm/ID 6.2 at l=5.5, about 280 uS: nfet_01v8.csv
-XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ matches Mabp
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=8 ad=3.589 as=3.589 pd=27.36 ps=27.36 $ 45 uA at 2.0 uA/um, gm/ID 6.2 at l=5.5, about 280 uS: nfet_01v8.csv
+XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=8 ad=3.589 as=3.589 pd=27.36 ps=27.36 $ matches Mabp
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
-XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ one quarter of Mabp
-XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ one quarter of Mabn
+XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=2 ad=1.196 as=1.196 pd=9.12 ps=9.12 $ one quarter of Mabp
+XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=2 ad=1.196 as=1.196 pd=9.12 ps=9.12 $ one quarter of Mabn
 
 * a1 loads
-XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ half a load, 20 uA at 1.44 uA/um: pfet_01v8_lvt.csv
-XMlap a1p pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
-XMlan a1n pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
-XMfixa pga ibg vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=1 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ 10 uA, balances Minja
+XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=4 ad=2.537 as=2.537 pd=18.95 ps=18.95 $ half a load, 20 uA at 1.44 uA/um: pfet_01v8_lvt.csv
+XMlap a1p pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=8 ad=4.567 as=4.567 pd=34.11 ps=34.11 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
+XMlan a1n pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=8 ad=4.567 as=4.567 pd=34.11 ps=34.11 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
+XMfixa pga ibg vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=9.135 as=9.135 pd=65.61 ps=65.61 $ 10 uA, balances Minja
 
 * a1 common-mode loop
-XMcap pcma a1p cma1p vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 1.25 uA at 0.6 uA/um, gm/ID 18.7, l=1: nfet_01v8.csv
-XMcrp vdd icg cma1p vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches Mcap
-XMcan pcma a1n cma1n vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches Mcap
-XMcrn vdd icg cma1n vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ matches Mcap
-XMtap cma1p ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.5 uA tail, half of Mibg
-XMtan cma1n ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2.5 uA tail, half of Mibg
-XMcma pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=2 nf=1 ad=0.507 as=0.507 pd=4.08 ps=4.08 $ 2.5 uA at 1.44 uA/um: pfet_01v8_lvt.csv
-XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ four times Mcma, +/-20 uA of load range
+XMcap pcma a1p cma1p vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=2 ad=0.457 as=0.457 pd=4.02 ps=4.02 $ 1.25 uA at 0.6 uA/um, gm/ID 18.7, l=1: nfet_01v8.csv
+XMcrp vdd icg cma1p vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=2 ad=0.457 as=0.457 pd=4.02 ps=4.02 $ matches Mcap
+XMcan pcma a1n cma1n vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=2 ad=0.457 as=0.457 pd=4.02 ps=4.02 $ matches Mcap
+XMcrn vdd icg cma1n vss sky130_fd_pr__nfet_01v8 w=2.1 l=1 nf=2 ad=0.457 as=0.457 pd=4.02 ps=4.02 $ matches Mcap
+XMtap cma1p ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ 2.5 uA tail, half of Mibg
+XMtan cma1n ibg vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ 2.5 uA tail, half of Mibg
+XMcma pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=2 nf=2 ad=0.381 as=0.381 pd=3.495 ps=3.495 $ 2.5 uA at 1.44 uA/um: pfet_01v8_lvt.csv
+XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=2 nf=8 ad=1.142 as=1.142 pd=10.485 ps=10.485 $ four times Mcma, +/-20 uA of load range
 
 * a1 to b1
-XMbap xbn a1p vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 48 uS at gm/ID 7.1, 4.1 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
-XMban xbp a1n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=1 ad=0.481 as=0.481 pd=3.90 ps=3.90 $ gm 48 uS at gm/ID 7.1, 4.1 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
-XMbcp b1n vcn xbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, weak inversion at 6 uA
-XMbcn b1p vcn xbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, weak inversion at 6 uA
+XMbap xbn a1p vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=2 ad=0.361 as=0.361 pd=3.36 ps=3.36 $ gm 48 uS at gm/ID 7.1, 4.1 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
+XMban xbp a1n vss vss sky130_fd_pr__nfet_01v8 w=1.66 l=2 nf=2 ad=0.361 as=0.361 pd=3.36 ps=3.36 $ gm 48 uS at gm/ID 7.1, 4.1 uA/um; l=2 keeps transit lag low: nfet_01v8.csv
+XMbcp b1n vcn xbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ cascode, weak inversion at 6 uA
+XMbcn b1p vcn xbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ cascode, weak inversion at 6 uA
 XMbarp xbr a1p vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=2 nf=1 ad=0.241 as=0.241 pd=2.24 ps=2.24 $ half of Mbap
 XMbarn xbr a1n vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=2 nf=1 ad=0.241 as=0.241 pd=2.24 ps=2.24 $ half of Mban
-XMbcr pgb vcn xbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as Mbcp, so replica and pair see one drain voltage
+XMbcr pgb vcn xbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ same density as Mbcp, so replica and pair see one drain voltage
 
 * b1 loads
-XMldb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as a load, 0.7 uA/um at l=4: pfet_01v8_lvt.csv
-XMlbp b1p pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
-XMlbn b1n pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
-XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=1 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 2 uA, balances Minjb
+XMldb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=1.631 as=1.631 pd=12.7 ps=12.7 $ same as a load, 0.7 uA/um at l=4: pfet_01v8_lvt.csv
+XMlbp b1p pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=1.631 as=1.631 pd=12.7 ps=12.7 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
+XMlbn b1n pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=1.631 as=1.631 pd=12.7 ps=12.7 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
+XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=4 ad=2.03 as=2.03 pd=15.45 ps=15.45 $ 2 uA, balances Minjb
 
 * b1 common-mode loop
 * A held bit leaves b1 about 120 mV apart, and a weak-inversion sense pair then reads part of the b1
@@ -78,10 +78,10 @@ XMcbp pcmb b1p cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as
 XMcrbp vdd icg cmb1p vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
 XMcbn pcmb b1n cmb1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
 XMcrbn vdd icg cmb1n vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=8 nf=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches Mcbp
-XMtbp cmb1p ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
-XMtbn cmb1n ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 1 uA tail
-XMcmb pcmb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.44 l=4 nf=1 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ 1 uA at 0.7 uA/um: pfet_01v8_lvt.csv
-XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=4 nf=1 ad=0.835 as=0.835 pd=6.34 ps=6.34 $ twice Mcmb, +/-2 uA of load range
+XMtbp cmb1p ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=2 ad=1.218 as=1.218 pd=9.27 ps=9.27 $ 1 uA tail
+XMtbn cmb1n ibg vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=4 nf=2 ad=1.218 as=1.218 pd=9.27 ps=9.27 $ 1 uA tail
+XMcmb pcmb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.44 l=4 nf=2 ad=0.313 as=0.313 pd=3.03 ps=3.03 $ 1 uA at 0.7 uA/um: pfet_01v8_lvt.csv
+XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.88 l=4 nf=4 ad=0.522 as=0.522 pd=5.05 ps=5.05 $ twice Mcmb, +/-2 uA of load range
 
 * trim ladders
 * Unit k adds 1.9% of the total at code k-1, so every code step lowers f0 by 1.9%. Each side also
@@ -158,7 +158,7 @@ XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=45.17 l=45.17 $ 4.11 pF floating, 13.6 
 XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 * The b1 share leaves room for the drawn b1 wiring and the narrower drawn fingers, so the
-* extracted block trims at codes 5, 16 and 29 (ss, tt, ff). The schematic alone trims about six codes higher.
+* extracted block trims at codes 6, 16 and 29 (ss, tt, ff). The schematic alone trims four codes higher.
 XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 $ 0.55 pF, with the l=5.5 gates and 0.25 pF of drawn wiring 1.85 pF per side at code 0
 XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 $ matches Cgbp
 .ends resonator1

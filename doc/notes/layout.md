@@ -110,5 +110,5 @@ The Q row (at least 25) is met at every corner. The centre errors belong to the 
 
 The schematic's own Q changes sign between codes 7 and 15, so its net phase at the centre (1/Q) is within about 0.4% of zero, while three of the four groups move 1/Q by 1.0% to 1.6%. The common-mode devices also lower the centre by 3.4%. None of this can be taken out in the layout, since a matched pair needs at least two fingers each. The schematic needs its devices sized as the fingers that are drawn (a row of `DEVICES` gives them), room for about 0.3 pF of wiring on each state node in its ladder range, and a phase budget that holds Q positive against both.
 
-The fix was to size b1's fixed capacitors for the drawn block. Cgbp and Cgbn went from 1.22 to 0.55 pF, the difference being the b1 wiring and the lower gm of the drawn fingers, so the extracted block trims at codes 6, 16 and 29 at ss, tt and ff. The tt code is the one the loop was designed at, so a1 carries the capacitance that dac1's coefficient assumes, and the loop was retuned for the new b1 (dac2 0.178 to 0.158 uA, dac3 2.75 to 2.625 uA, dac4 0.0435 to 0.0416 uA, direct path 7.1 to 7.0 kohm, design/retune_loop.py on a loop bench run at tt with the extracted block, which read a pulse error of 0.75% before the retune). The schematic alone now trims about six codes higher than the drawn block. A one-finger device of the schematic and the same width drawn as fingers still differ in the models (a scratch check in the resonator notes, Supply sensitivity of resonator1), so the schematic should carry the layout's finger counts.
+The fix was to size b1's fixed capacitors for the drawn block. Cgbp and Cgbn went from 1.22 to 0.55 pF, the difference being the b1 wiring and the lower gm of the drawn fingers, so the extracted block trims at codes 6, 16 and 29 at ss, tt and ff. The tt code is the one the loop was designed at, so a1 carries the capacitance that dac1's coefficient assumes, and the loop was retuned for the new b1 (dac2 0.178 to 0.158 uA, dac3 2.75 to 2.625 uA, dac4 0.0435 to 0.0416 uA, direct path 7.1 to 7.0 kohm, design/retune_loop.py on a loop bench run at tt with the extracted block, which read a pulse error of 0.75% before the retune). A one-finger device of the schematic and the same width drawn as fingers differ in the models (a scratch check in the resonator notes, Supply sensitivity of resonator1), so the schematic now carries the layout's finger counts, and it trims four codes higher than the drawn block (20 against 16 at tt), the share of the drawn wiring.
 

@@ -95,7 +95,7 @@ At 1.98 V the two temperature ends sit within 1.4% of the 27 C centre, so the su
 
 The pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of pair current, so the 0.2% aim for the supply term asks for the a1 common mode to hold within about 0.3 mV. No loop of the present kind does that. The stage needs its current set by a tail, or loads whose current does not follow the supply, and both change the plan. That rework has not been started.
 
-The extracted block also drifts further with temperature at ss than its schematic: -9.6% against -2.9% at -40 C and 1.62 V, code 5 and code 11 (resonator1 bench of signoff/resonator1.toml, extracted and `--schematic`, same netlists, 2026-12-20). In the same decks the a1-to-b1 pair's gm falls to 0.835 of its 27 C value when drawn, against 0.883 in the schematic, and the class-AB stage's to 0.962 against 1.063. The schematic writes most devices as one finger, while the layout draws 2 to 8 narrower fingers. The models bin on the finger width, and one 22 um finger of Mabp carries 17% more current than eight 2.75 um fingers at the same bias (0.7 V gate, 0.5 V drain, ss, 27 C, scratch deck). The schematic should carry the layout's finger counts before the temperature law is tuned again.
+The extracted block also drifts further with temperature at ss than its schematic: -9.6% against -2.9% at -40 C and 1.62 V, code 5 and code 11 (resonator1 bench of signoff/resonator1.toml, extracted and `--schematic`, same netlists, 2026-12-20). In the same decks the a1-to-b1 pair's gm falls to 0.835 of its 27 C value when drawn, against 0.883 in the schematic, and the class-AB stage's to 0.962 against 1.063. The schematic writes most devices as one finger, while the layout draws 2 to 8 narrower fingers. The models bin on the finger width, and one 22 um finger of Mabp carries 17% more current than eight 2.75 um fingers at the same bias (0.7 V gate, 0.5 V drain, ss, 27 C, scratch deck). The schematic now carries the layout's finger counts (`nf`), and with them it reads -10.3% at ss, -40 C and 1.62 V (code 10) and Q = 156.7 at tt (code 20, against 16 for the extracted block, whose wiring makes up the rest), so the schematic can be used again to tune the temperature law (resonator1 bench of signoff/resonator1.toml with `--schematic`, 2026-12-20).
 
 ## Attempts on the trim rows
 
