@@ -56,19 +56,29 @@ vslow_d4p s_d4p 0 0.8
 vslow_d4n s_d4n 0 0.8
 
 * reference: start-up legs cut, steady supply, nodeset on the running state
+.subckt startup_reference vdd
+Xcore vdd 0 vpg vpc vng bias_core
+Xbg vdd 0 vpc vng vpb vpb va bias_bandgap
+Xleg_cg vdd 0 vpg vpc icg bias_leg
+Xleg_bg vdd 0 vpb vpc ibg bias_leg
+Xicg icg startup_load
+Xibg ibg startup_load
+.ends startup_reference
+
+* The running state moves with process and temperature, and a wrong guess lands the operating
+* point on the dead band-gap (guesses taken from the supply alone did at ff, -40 C, 1.98 V with
+* high resistors). Three copies start from the hand values at ss -40 C, tt 27 C and ff 85 C, and
+* the first copy that passes the hand check below becomes the reference.
 vref vdd_ref 0 {vdd}
-Xref_core vdd_ref 0 r_vpg r_vpc r_vng bias_core
-Xref_bg vdd_ref 0 r_vpc r_vng r_vpb r_vpb r_va bias_bandgap
-Xref_leg_cg vdd_ref 0 r_vpg r_vpc r_icg bias_leg
-Xref_leg_bg vdd_ref 0 r_vpb r_vpc r_ibg bias_leg
-Xref_icg r_icg startup_load
-Xref_ibg r_ibg startup_load
-* The intended state moves with process and temperature. The three corners differ in supply
-* too, so the guesses are straight lines through the hand values at 1.62, 1.8 and 1.98 V
-* (ss -40 C, tt 27 C, ff 85 C); a guess only picks the state, the hand check below judges it.
-.param guess_sg={0.76 - 0.72*(vdd - 1.8)} guess_ng={0.73 - 0.17*(vdd - 1.8)} guess_va={0.70 - 0.64*(vdd - 1.8)}
-.nodeset v(r_vpg)={vdd-guess_sg} v(r_vpc)={vdd-guess_sg-0.3} v(r_vng)={guess_ng} v(r_vpb)={vdd-guess_sg}
-+ v(r_va)={guess_va} v(xref_bg.vb)={guess_va}
+Xref_cold vdd_ref startup_reference
+Xref_room vdd_ref startup_reference
+Xref_hot vdd_ref startup_reference
+.nodeset v(xref_cold.vpg)={vdd-0.87} v(xref_cold.vpc)={vdd-1.10} v(xref_cold.vng)=0.75 v(xref_cold.vpb)={vdd-0.91}
++ v(xref_cold.va)=0.815 v(xref_cold.xbg.vb)=0.815
+.nodeset v(xref_room.vpg)={vdd-0.76} v(xref_room.vpc)={vdd-1.07} v(xref_room.vng)=0.73 v(xref_room.vpb)={vdd-0.76}
++ v(xref_room.va)=0.70 v(xref_room.xbg.vb)=0.70
+.nodeset v(xref_hot.vpg)={vdd-0.69} v(xref_hot.vpc)={vdd-1.08} v(xref_hot.vng)=0.73 v(xref_hot.vpb)={vdd-0.63}
++ v(xref_hot.va)=0.59 v(xref_hot.xbg.vb)=0.59
 
 * replicas of R2 and of the core resistor, read at 1 V
 vr2 r2_1 0 1
@@ -85,36 +95,52 @@ XRS rs 0 0 sky130_fd_pr__res_high_po w=1 l=95.2
 .save i(v.xfast_icg.vmeter) i(v.xfast_ibg.vmeter) v(xfast.va)
 .save i(vfast_d1p) i(vfast_d1n) i(vslow_d1p) i(vslow_d1n) i(vfast_d2p) i(vfast_d2n) i(vslow_d2p) i(vslow_d2n) i(vfast_d3p) i(vfast_d3n) i(vslow_d3p) i(vslow_d3n) i(vfast_d4p) i(vfast_d4n) i(vslow_d4p) i(vslow_d4n)
 .save i(v.xslow_icg.vmeter) i(v.xslow_ibg.vmeter) v(xslow.va)
-.save i(v.xref_icg.vmeter) i(v.xref_ibg.vmeter) v(r_va) i(vr2) i(vrs)
-.save @m.xref_core.xm1.msky130_fd_pr__nfet_01v8[gm]
+.save i(vr2) i(vrs)
+.save i(v.xref_cold.xicg.vmeter) i(v.xref_cold.xibg.vmeter) v(xref_cold.va) @m.xref_cold.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+.save i(v.xref_room.xicg.vmeter) i(v.xref_room.xibg.vmeter) v(xref_room.va) @m.xref_room.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
+.save i(v.xref_hot.xicg.vmeter) i(v.xref_hot.xibg.vmeter) v(xref_hot.va) @m.xref_hot.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]
 
 .control
 set num_threads=1
 
 * reference and its hand checks
+* The reference must agree with the hand values: core gm R = 2(1 - 1/sqrt 4) within 30%
+* (moderate inversion reads about 0.86) and Vbg within 1.1 to 1.3 V. If no copy passes, every
+* ratio below is zero.
 op
-let ref_core_ua = 1e6*i(v.xref_icg.vmeter)
-let ref_ibg_ua = 1e6*i(v.xref_ibg.vmeter)
-let ref_va = v(r_va)
-let ref_vbg = ref_ibg_ua*1e-6*(-1/i(vr2))
-let ref_gmr = @m.xref_core.xm1.msky130_fd_pr__nfet_01v8[gm]*(-1/i(vrs))
+let reference_ok = 0
+let k_core = 1
+let k_ibg = 1
+let k_va = 1
+foreach copy cold room hot
+  let core_ua = 1e6*i(v.xref_{$copy}.xicg.vmeter)
+  let ibg_ua = 1e6*i(v.xref_{$copy}.xibg.vmeter)
+  let vbg = ibg_ua*1e-6*(-1/i(vr2))
+  let gmr = @m.xref_{$copy}.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]*(-1/i(vrs))
+  let copy_ok = (abs(gmr - 1) lt 0.3)*(abs(vbg - 1.2) lt 0.1)
+  echo "reference copy $copy: core $&core_ua uA, ibg $&ibg_ua uA, Vbg $&vbg V, gm R $&gmr, ok $&copy_ok"
+  if reference_ok eq 0
+    let ref_core_ua = core_ua
+    let ref_ibg_ua = ibg_ua
+    let ref_vbg = vbg
+    let ref_gmr = gmr
+    if copy_ok
+      let reference_ok = 1
+      let k_core = core_ua*1e-6
+      let k_ibg = ibg_ua*1e-6
+      let k_va = v(xref_{$copy}.va)
+    end
+  end
+end
 echo "reference_core_ua = $&ref_core_ua"
 echo "reference_ibg_ua = $&ref_ibg_ua"
 echo "reference_vbg_v = $&ref_vbg"
 echo "reference_gm_r = $&ref_gmr"
-* The reference must agree with the hand values: core gm R = 2(1 - 1/sqrt 4) within 30%
-* (moderate inversion reads about 0.86) and Vbg within 1.1 to 1.3 V. A reference that
-* fails zeroes every ratio below.
-let gmr_ok = abs(ref_gmr - 1) lt 0.3
-let vbg_ok = abs(ref_vbg - 1.2) lt 0.1
-let reference_ok = gmr_ok * vbg_ok
 echo "reference_ok = $&reference_ok"
 set k_ok = "$&reference_ok"
-let k_core = ref_core_ua*1e-6
-let k_ibg = ref_ibg_ua*1e-6
 set k_core = "$&k_core"
 set k_ibg = "$&k_ibg"
-set k_va = "$&ref_va"
+set k_va = "$&k_va"
 
 tran 5n 40u 0 20n
 

@@ -19,6 +19,7 @@
 .param wp = {max(0.42, iunit/npref/0.3u)}
 .param wsw = {max(0.42, iout/10u)}
 .param wcf = {iout >= 5u ? 40 : 20}
+.param ld = {min(16, max(2, 160/(nref*wn)))}
 
 * reference, self-cascoded nmos diode
 XMR1 nr iref vss vss sky130_fd_pr__nfet_01v8 w={nref*wn} l=4 nf={nref} ad={0.29*nref*wn} as={0.29*nref*wn} pd={2*(nref*wn+0.29)} ps={2*(nref*wn+0.29)}
@@ -29,12 +30,31 @@ XMR2 iref iref nr vss sky130_fd_pr__nfet_01v8 w={nref*wn} l=1 nf={nref} ad={0.29
 * gate line filter
 * The sink and pmos gates hang on an RC line, so the noise of the reference
 * diode and of the bias leg, 10 pA/rtHz at the 36 uA cell's output through the
-* 7.2x mirror, stops short of 2.5 MHz. The line wakes slowly, 18 us to 1 % at
-* ss and -40 C in the 36 uA cell.
+* 7.2x mirror, stops short of 2.5 MHz. Left alone the line would take 18 us
+* to 1 % at ss and -40 C in the 36 uA cell, so it is bypassed at power-up.
 XRF iref gate vss sky130_fd_pr__res_high_po w=0.35 l=538
 * about 500 k, carries no dc current, so no drop and no 1/f
 XCF gate vss sky130_fd_pr__cap_mim_m3_1 w={wcf} l={wcf}
 * 3.2 pF in cells of 5 uA and up, pole below 100 kHz with the sink gates; 0.8 pF in the small cells, whose sinks barely see the gate
+
+* power-up bypass
+* The supply ramp couples st up through XCS, and the transmission gate then shorts
+* RF, so the gate line follows the reference diode while the bias block starts.
+* Once the reference is up, MD drains st and the gate opens 5 to 9 us later.
+* There is no keeper on purpose: the only dc state has st at vss and the gate
+* open, so an operating point can never start with the filter bypassed.
+XCS vdd st sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* 0.4 pF, sets the delay with MD; fifty times the node's other load
+XMD st iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ld} nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 60 to 120 nA with st high in every cell, L scaled with the cell's reference density; 16 um at most, since l = 20 um failed the operating point at ss
+XMIP stb st vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inverter, minimum
+XMIN stb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inverter, minimum
+XMBN iref st gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 19 uA/um at 0.7 V gate-source, lvt for the body effect at the 0.75 V line: build/gmid/nfet_01v8_lvt.csv
+XMBP iref stb gate vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 12.6 uA/um at 0.7 V, conducts while vdd is still low; at 0.42 um the 36 uA line lagged 75 mV at ss: build/gmid/pfet_01v8_lvt.csv
 
 * steered sink
 XMT1 nt gate vss vss sky130_fd_pr__nfet_01v8 w={ntail*wn} l=4 nf={ntail} ad={0.29*ntail*wn} as={0.29*ntail*wn} pd={2*(ntail*wn+0.29)} ps={2*(ntail*wn+0.29)}

@@ -8,7 +8,7 @@ That latch powered up cleared, because st starts at 0 V and the inverter then ho
 
 On the 100 us ramp the band-gap then settled at 19 % of its current with va at 0.24 V. Below about 0.45 V both PNPs are off, each branch is R2 alone, and va equals vb at any current, so the amplifier sees no error and its NMOS inputs are cut off as well. The one-shot latch had cleared while vdd was still near 0.75 V. The band-gap start-up is now a current comparator that stays armed. It injects while a copy of the band-gap current is below a copy of the core current (trip near half the nominal value) and costs about 0.11 uA once running.
 
-The reference operating point for the start-up bench converged to a dead band-gap at ss with tt node guesses. The deck now takes its node guesses from the corner deck.
+The reference operating point for the start-up bench converged to a dead band-gap at ss with tt node guesses. The deck now takes its node guesses from the corner deck. Those guesses were straight lines in the supply through the three sign-off corners, and at the crossed corner ff, -40 C, 1.98 V with high resistors they pointed at the hot state. The reference then landed on the dead band-gap (ibg 2.20 uA, Vbg 0.59 V), no ratio could be read, and ss, -40 C, 1.98 V did the same (Vbg near 0 V). The deck now holds three copies of the reference with the hand values of the cold, room and hot corners as guesses, and takes the first copy that passes the hand check. At tt the hot copy still lands on the dead state and is passed over, and at ff, -40 C, 1.98 V only the cold copy finds the running one (startup bench, schematic, 2026-12-20).
 
 A `.param` override of the res_high_po sheet resistance placed after `.lib` has no effect. The resistor corner decks load the kit's parameter files themselves, with the high or low resistor file in place of the nominal one.
 
