@@ -40,9 +40,10 @@ XCF gate vss sky130_fd_pr__cap_mim_m3_1 w={wcf} l={wcf}
 * power-up bypass
 * The supply ramp couples st up through XCS, and the transmission gate then shorts
 * RF, so the gate line follows the reference diode while the bias block starts.
-* Once the reference is up, MD drains st and the gate opens 5 to 9 us later.
-* There is no keeper on purpose: the only dc state has st at vss and the gate
-* open, so an operating point can never start with the filter bypassed.
+* Once the reference is up, MD drains st and the transmission gate opens 5 to
+* 11 us later. There is no keeper on purpose: the only dc state has st at vss
+* and the bypass open, so an operating point can never start with the filter
+* bypassed.
 XCS vdd st sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 0.4 pF, sets the delay with MD; fifty times the node's other load
 XMD st iref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={ld} nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
