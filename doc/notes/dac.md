@@ -33,5 +33,6 @@ Three versions were tried before this one.
 - MD at 20 um in every cell opened dac4 at 21 to 28 us (tt and ff), because its reference density is six times lower than dac1's. MD's length now scales with the density.
 - MD at 20 um in every cell, and again at 20 um in dac1 with 17 um in dac2, made the operating point at the start of the transient fail at ss, -40 C, 1.62 V, where every supply is at 0 V (singular matrix at MD's internal source in dac2, then gmin and source stepping failed). MD is therefore at most 16 um long.
 
-With the bypass the startup bench reads at most 7.9 us at tt, 9.5 us at ss and 6.9 us at ff, and 10.0 us at the worst crossed corner (ss, -40 C, 1.98 V). The cell currents and the output noise at 2.5 MHz moved by less than 0.02 % at tt, ss and ff (bench/dev/dac_dc_*.sp and dac_noise.sp, 2026-12-20). dac1 gives 3.691 pA/rtHz at tt, 3.310 at ss and 3.734 at ff. The ss figures were read on the sign-off corner's own model header, because the dev decks' `.lib` call for ss stops on a negative Vsat at -40 C, with or without the bypass.
+With the bypass the startup bench reads at most 7.9 us at tt, 9.5 us at ss and 6.9 us at ff, and 10.0 us at the worst crossed corner (ss, -40 C, 1.98 V), where that figure is the bias core's own loop on the 10 us ramp and dac1 settles in 8.3 us. The slowest cell anywhere is dac1 at ss, -40 C, 1.62 V on the 10 us ramp, at 9.5 us. The cell currents and the output noise at 2.5 MHz moved by less than 0.02 % at tt, ss and ff (bench/dev/dac_dc_*.sp and dac_noise.sp, 2026-12-20). dac1 gives 3.691 pA/rtHz at tt, 3.310 at ss and 3.734 at ff. The ss figures were read on the sign-off corner's own model header, because the dev decks' `.lib` call for ss stops on a negative Vsat at -40 C, with or without the bypass.
 
+At tt the loop bench reads a pulse error of 0.1805 % with the bypass in place, and dac1 at 36.3 uA (loop bench, schematic, 2026-12-20). The noise bench reads 291.5 nV/rtHz at 27 C and 321.9 at 85 C, as before (noise bench, .noise estimate, schematic, 2026-12-20). The modulator bench reads 0.849 mW against 0.8496 mW without the bypass, a tone error of 0.196 dB against 0.115 dB and a swing of 0.412 V against 0.466 V, at the same trim codes (16 and 16). The two bit streams agree for the first 122 of 320 clocks. The integrator states differ by 0.2 uV at clock 5 and 1.4 uV at clock 20, while one clock of dac1 moves a1 by about 0.2 V, so the cells deliver the same charge. The later spread is the tone run's own sensitivity to small numerical differences, which grow until one bit decision flips (modulator bench, schematic, both runs 2026-12-20).
