@@ -16,7 +16,7 @@ The modulator's noise at 2.5 MHz put 10.9 pA/rtHz on the 36 uA cell's differenti
 
 With the cells on their filtered lines, the startup bench read dac1 settling to 2 % in 17.8 us (tt), 21.3 us (ss) and 14.6 us (ff) after the 1 us ramp and 21.9, 26.6 and 18.1 us after the 10 us ramp, while the bias block's own loops were settled by 8.3 us. At the crossed corners dac1 read 25.5 us (ss, -40 C, 1.98 V) and 25.75 us (ff, 85 C, 1.98 V, high resistors). The gate line's time constant is about 2.8 us at tt, and the sink gate starts 0.7 V away from its final value, which at gm/ID near 15 is about six time constants to 2 % of the current. A shorter time constant would let the reference noise through, so the filter stays as it is and is shorted while the bias block starts.
 
-Each cell has a transmission gate across RF, driven by a node st that the supply ramp couples up through a 0.4 pF MIM capacitor. While st is high the gate line follows the reference diode directly. MD, a long NMOS whose gate is on the unfiltered reference pin, then drains st with 60 to 120 nA, and the bypass opens 6 to 10 us after the start of the 1 us ramp and 10 to 17 us after the start of the 10 us ramp. The cell's current has settled before the bypass opens, so the release only has to be clean. Once st is below 0.5 V the cell current stays within 0.08 % of its final value on the 1 us ramp and within 0.39 % on the 10 us ramp at the sign-off corners. At the crossed corners the figures are 0.15 % and 0.85 %, the latter at ff, 85 C, 1.62 V. There st passes the inverter's threshold at 9.3 us, before the ramp ends, and the line trails the last part of the ramp through RF. MD's length follows the cell's reference density, so every cell opens at about the same time. On slower ramps st is drained as soon as the reference is up, and the line then trails the ramp through RF. On a 100 us ramp (a copy of the startup deck) dac1 settled by 89.9 us at ss, -40 C, 1.62 V and by 77.4 us at tt, before the ramp ended. st has no keeper, so the only dc solution has st at vss and both bypass devices off. The noise bench, the loop bench and any operating point therefore see the filter exactly as before. Once open, both devices have at least 0.5 V of reverse gate drive and no drain-source voltage. At 40 us every line sits within 0.5 uV of its reference pin at every corner run, so their leakage drop on RF is negligible.
+Each cell has a transmission gate across RF, driven by a node st that the supply ramp couples up through a 0.4 pF MIM capacitor. While st is high the gate line follows the reference diode directly. MD, a long NMOS whose gate is on the unfiltered reference pin, then drains st with 60 to 120 nA, and the bypass opens 6 to 10 us after the start of the 1 us ramp and 10 to 17 us after the start of the 10 us ramp. The cell's current has settled before the bypass opens, so the release only has to be clean. Once st is below 0.5 V the cell current stays within 0.08 % of its final value on the 1 us ramp and within 0.39 % on the 10 us ramp at the sign-off corners. At the crossed corners the figures are 0.15 % and 0.85 %, the latter at ff, 85 C, 1.62 V. There st passes the inverter's threshold at 9.3 us, before the ramp ends, and the line trails the last part of the ramp through RF. MD's length follows the cell's reference density, so every cell opens at about the same time. On slower ramps st is drained as soon as the reference is up, and the line then trails the ramp through RF. On a 100 us ramp (a copy of the startup deck) dac1 settled by 89.9 us at ss, -40 C, 1.62 V and by 77.4 us at tt, before the ramp ended. st has no keeper, so the only dc solution has st at vss and both bypass devices off. The noise bench, the loop bench and any operating point therefore see the filter exactly as before. Once open, both devices have at least 0.5 V of reverse gate drive and no drain-source voltage. At 40 us the lines sit within 0.5 uV of their reference pins at all nine corners run, so the leakage drop on RF is negligible.
 
 | Cell | MD length | Bypass opens, 1 us ramp | Bypass opens, 10 us ramp |
 |---|---|---|---|
@@ -35,4 +35,4 @@ Three versions were tried before this one.
 
 With the bypass the startup bench reads at most 7.9 us at tt, 9.5 us at ss and 6.9 us at ff, and 10.0 us at the worst crossed corner (ss, -40 C, 1.98 V), where that figure is the bias core's own loop on the 10 us ramp and dac1 settles in 8.3 us. The slowest cell anywhere is dac1 at ss, -40 C, 1.62 V on the 10 us ramp, at 9.5 us. The cell currents and the output noise at 2.5 MHz moved by less than 0.02 % at tt, ss and ff (bench/dev/dac_dc_*.sp and dac_noise.sp, 2026-12-20). dac1 gives 3.691 pA/rtHz at tt, 3.310 at ss and 3.734 at ff. The ss figures were read on the sign-off corner's own model header, because the dev decks' `.lib` call for ss stops on a negative Vsat at -40 C, with or without the bypass.
 
-At tt the loop bench reads a pulse error of 0.1805 % with the bypass in place, and dac1 at 36.3 uA (loop bench, schematic, 2026-12-20). The noise bench reads 291.5 nV/rtHz at 27 C and 321.9 at 85 C, as before (noise bench, .noise estimate, schematic, 2026-12-20). The modulator bench reads 0.849 mW against 0.8496 mW without the bypass, a tone error of 0.196 dB against 0.115 dB and a swing of 0.412 V against 0.466 V, at the same trim codes (16 and 16). The two bit streams agree for the first 122 of 320 clocks. The integrator states differ by 0.2 uV at clock 5 and 1.4 uV at clock 20, while one clock of dac1 moves a1 by about 0.2 V, so the cells deliver the same charge. The later spread is the tone run's own sensitivity to small numerical differences, which grow until one bit decision flips (modulator bench, schematic, both runs 2026-12-20).
+At tt the loop bench reads a pulse error of 0.1805 % with the bypass in place, and dac1 at 36.3 uA (loop bench, schematic, 2026-12-20). The noise bench reads 291.5 nV/rtHz at 27 C and 321.9 at 85 C, the figures of the CI run of f9f9f4f without the bypass (noise bench, .noise estimate, schematic, 2026-12-20). The modulator bench reads 0.849 mW against 0.8496 mW without the bypass, a tone error of 0.196 dB against 0.115 dB and a swing of 0.412 V against 0.466 V, at the same trim codes (16 and 16). The two bit streams agree for the first 122 of 320 clocks. The integrator states differ by 0.2 uV at clock 5 and 1.4 uV at clock 20, while one clock of dac1 moves a1 by about 0.2 V, so the cells deliver the same charge. The later spread is the tone run's own sensitivity to small numerical differences, which grow until one bit decision flips (modulator bench, schematic, both runs 2026-12-20).
