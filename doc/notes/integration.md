@@ -70,3 +70,5 @@ One run could not judge its block. At ff, -40 C and 1.98 V with high resistors, 
 ## Loop retune after the resonator and comparator changes
 
 With the reworked resonators, the finger-per-unit DAC arrays and the comparator's idle reset in place, the loop bench at tt read a pulse error of 0.997%, against 1.0. The measured errors were dac3 -8.4%, dac4 -19.1% and the direct path -14.6%: resonator2's fixed capacitance had changed, and the idle reset moved the bit-1 trip point from 36.1 to 32.6 mV. `design/retune_loop.py` on that run asked for dac3 at 2.753 uA, dac4 at 0.0468 uA and a direct path of 40.2 mV. dac3 could not take 2.75 uA in its old units (two units of 5 uA over nref give 2.5 or 3.3 uA), so cells between 1 and 5 uA now use 0.125 uA units, and dac3 is 22 of them. dac4 went to 0.0435 uA and the divider's middle resistor from 6.1 to 7.1 kohm. The loop bench then read 0.18% at tt, with ratio errors of +0.2% (dac2), +1.1% (dac3), -0.9% (dac4) and -4.1% (direct) (loop bench, schematic, 2026-12-20).
+
+With the extracted resonator1 in every bench, the loop bench at tt read a pulse error of 0.748%, with ratio errors of +12.7% (dac2), +6.6% (dac3), +4.5% (dac4) and +1.7% (direct). b1 now holds less capacitance at the trimmed code (2.62 pF measured by the bench), so dac2's coefficient rose the most. `design/retune_loop.py` on that run asked for dac2 at 0.158 uA, dac3 at 2.612 uA, dac4 at 0.0416 uA and 0.983 of the direct path. dac3 took 21 units of 0.125 uA (2.625 uA) and the divider's middle resistor went from 7.1 to 7.0 kohm (l = 20.24 um). The next loop bench run at tt read 0.216%, with ratio errors of -1.5% (dac2), +1.8% (dac3), -1.8% (dac4) and +0.7% (direct) (loop bench, resonator1 extracted, the rest schematic, 2026-12-20).
