@@ -14,28 +14,86 @@ These are the failures met when the blocks were first put together in `netlist/m
 
 ## Tone run time
 
-The 320-clock run spends most of its time evaluating devices: with ngspice's defaults (reltol 1e-3, a 2 ns step ceiling from the print step) `rusage all` gave 29,836 time points, 120,481 iterations and 742 s of analysis, 576 s of it in matrix loads, on the first circuit at tt with codes 15 and 14. Parsing and subcircuit expansion take another 44 s. We tried a 10 ns step ceiling, so the step between clock edges is set by truncation error alone, and `option bypass=1`, which skips devices whose terminal voltages have not moved. Both settings were run side by side on one loaded machine (scratch decks of the tone run, 2026-12-20):
+The 320-clock tone run is the longest job in CI. With ngspice's defaults (trapezoidal integration, reltol 1e-3, trtol 7 and a 2 ns step ceiling taken from the print step) the modulator bench at tt spent 785 s in the tone deck: 29,916 time points, 2,746 of them rejected, 120,523 iterations and 769 s of transient analysis, 591 s of it in device loads (modulator bench, tt, schematic, 2026-12-20, trim codes 16 and 16, `rusage all`). Factorisation, solves and truncation-error checks take about 15% of the analysis and parsing about 10 s, so only fewer time points or fewer device evaluations can shorten the run much. The trim search before it took another 189 s on the loaded machine.
 
-| Deck | Time points | Iterations | Wall time (s) | Tone error (dB) | Swing (V) |
-|---|---|---|---|---|---|
-| defaults | 29,836 | 120,481 | 778 | 0.929 | 0.465 |
-| 10 ns ceiling, bypass | 18,153 | 87,636 | 482 | 0.868 | 0.424 |
-| reltol 1e-4, 1 ns ceiling (reference, run apart) | 77,957 | 282,638 | about 2,900 | 0.845 | 0.433 |
+Where the points fall was read from the raw time vector of the same deck stopped after 80 clocks (scratch decks, tt, 2026-12-20):
 
-That is 1.6 times faster, not the factor of two we aimed for. Runs whose only difference is numerical put their bits apart within the first 30 clocks, after which the two bitstreams are different, equally valid sequences. Across such runs the tone error scatters by about 0.1 dB and the swing by about 25 mV, so a move of 0.05 dB or 5 mV cannot be told from that scatter. The default settings sit 0.085 dB and 32 mV from the tight reference, and the new ones 0.024 dB and 9 mV.
-
-Other settings were tried on the same deck and dropped:
-
-| Setting, on top of the 10 ns ceiling | Tone error (dB) | Swing (V) | Why dropped |
+| Part of the clock | Points per clock, defaults | 10 ns ceiling | 10 ns ceiling, trtol 14 |
 |---|---|---|---|
-| none (10 ns ceiling alone) | 0.782 | 0.471 | 1.25 times faster only |
-| reltol 2e-3 | 1.419 | 0.537 | 0.57 dB and 104 mV from the reference |
-| trtol 14 | 0.867 | 0.523 | swing 90 mV from the reference |
-| bypass and trtol 14 | 1.526 | 0.528 | 0.68 dB and 95 mV from the reference |
-| gear integration | 0.887 | 0.460 | more time points than the default |
-| bypass, vntol 1e-5, abstol 1e-11 | 0.973 | 0.446 | no fewer iterations than bypass alone |
-| bypass, 20 ns ceiling | 0.722 | 0.603 | swing 170 mV from the reference |
+| 2 ns after the rising edge (clock ramp, StrongARM regeneration) | 15.3 | 13.8 | 10.6 |
+| 2 to 10 ns after the rising edge | 6.7 | 6.0 | 4.9 |
+| 2 ns after the falling edge (retiming latch, DAC switching) | 12.1 | 11.6 | 9.2 |
+| 2 to 10 ns after the falling edge | 8.2 | 6.5 | 5.3 |
+| the 80 ns between edges | 40.4 | 9.1 | 9.0 |
+| whole clock | 82.6 | 47.1 | 39.0 |
 
+Half the points of the default run sit between the edges, where the 2 ns ceiling and not the truncation error sets the step. Every corner of the clock source is a breakpoint, after which ngspice restarts with first-order integration and a tenth of the previous step, so each 1 ns clock ramp costs about four points before the comparator and the latches add their own. The default run needs 3.9 iterations a point and rejects 8.7% of its points.
+
+### Comparing settings
+
+Two runs that differ only numerically make the same decisions for 20 to 80 clocks and then follow different, equally valid bit sequences. A single pair of runs therefore compares two draws of the bit sequence, not two settings, and we used three figures instead.
+
+1. The early trajectory. The four states of each setting are compared with a tight reference (reltol 1e-4, 0.5 ns ceiling) over the clocks before their bits first differ. This is deterministic and sensitive to the step, but it does not say how far the tone error and swing move.
+2. Ensembles of whole runs. Scratch copies of the bench deck shift the tone's start phase by k times 0.01 degree (k = 1, 2, ...), and the bench's own run stands for k = 0. Such a shift does not change the expected tone amplitude or swing, but it gives a new bit sequence. We compare the means of each setting with their standard errors. Note that the swing is the largest state over the whole run, so one overload episode moves it a long way. We also count the 40-clock blocks whose largest state exceeds 0.55 V.
+3. The ideal loop (`model/ideal_loop.py`) with the resonator frequency scaled by 1 - x, with 20 start phases for each x. Trapezoidal integration at step h lowers a resonance by about (omega h)^2/12, which is 0.2% at 2.5 MHz with 10 ns steps. For x between -0.2% and +0.5% the mean tone error moved by less than 0.005 dB and the mean peak state by less than 2%, so the shift of the resonators by the step should matter little by itself.
+
+With seven to nine runs a setting the default runs scatter by 0.041 dB in tone error and 55 mV in swing (standard deviations), so the standard error of a difference of two means is about 0.019 dB in tone error and 34 mV in swing. The tone error can thus resolve a move of about 0.05 dB at two standard errors. The swing cannot resolve 5 mV, because a single overload episode moves it by tens of millivolts, and a 5 mV bound would take several hundred runs a setting.
+
+### Results
+
+Short runs of 80 clocks (scratch decks, tt, 2026-12-20). Iterations are the measure of work here, because three to four other jobs shared the machine and the analysis times of identical runs differed by up to 25%.
+
+| Setting | Points per clock | Iterations | Rejected points | Analysis (s) | State error at clock 8, clock 20 (mV) | First differing bit |
+|---|---|---|---|---|---|---|
+| defaults | 82.6 | 30,507 | 679 | 205 | 0.3, 2.1 | 56 |
+| bypass | 83.4 | 33,328 | 745 | 152 | wrong operating point | 8 |
+| 5 ns ceiling | 55.8 | 23,782 | 629 | 175 | 1.8, 8.8 | 77 |
+| 5 ns ceiling, trtol 14 | 46.5 | 16,644 | 115 | 131 | 3.2, 16 | 23 |
+| 10 ns ceiling | 47.1 | 20,750 | 579 | 125 | 5.6, 28 | 23 |
+| 10 ns ceiling, minbreak 1.5 ns | 47.1 | 20,750 | 579 | 158 | as the 10 ns ceiling | 23 |
+| 10 ns ceiling, bypass | 47.8 | 22,815 | 630 | 103 | wrong operating point | 8 |
+| 10 ns ceiling, trtol 14 | 39.0 | 14,941 | 125 | 117 | 7.0, 36 | 23 |
+| 10 ns ceiling, trtol 20 | 36.9 | 14,358 | 86 | 113 | 8.0, 40 | 23 |
+| reference: reltol 1e-4, 0.5 ns ceiling | 293.5 | 93,574 | 2,981 | 611 | | |
+
+Whole 320-clock runs (scratch decks and the bench run, tt, 2026-12-20). Analysis times are means and depend on the load of the machine.
+
+| Setting | Runs | Iterations a run | Analysis (s) | Tone error (dB), mean and standard error | Range (dB) | Swing (V), mean and standard error | Range (V) | Blocks above 0.55 V |
+|---|---|---|---|---|---|---|---|---|
+| defaults | 9 | 119,609 | 986 | 0.133 ± 0.014 | 0.079 to 0.190 | 0.504 ± 0.018 | 0.452 to 0.620 | 1 of 72 |
+| 10 ns ceiling | 7 | 85,408 | 742 | 0.181 ± 0.012 | 0.153 to 0.235 | 0.488 ± 0.029 | 0.407 to 0.586 | 2 of 56 |
+| 10 ns ceiling, trtol 14 | 4 | 60,566 | 505 | 0.416 ± 0.207 | 0.051 to 0.924 | 0.707 ± 0.072 | 0.526 to 0.876 | 7 of 32 |
+
+The bench's own run (769 s of analysis) had the machine nearly to itself, and the scratch runs shared it at a load of 7 to 14 on 8 cores. Side by side, the two first runs with the 10 ns ceiling and trtol 14 took 467 and 463 s against 933 and 949 s for two default runs, and the 10 ns ceiling alone took 737 and 752 s against 1,022 and 1,014 s.
+
+A 10 ns ceiling with trtol 14 halves the work (60,566 iterations against 119,609) and the analysis time, but it is not safe. Three of its four runs swing to 0.69 V or more, where the highest of the nine default runs reaches 0.62 V, 7 of its 32 blocks of 40 clocks exceed 0.55 V against 1 of the defaults' 72, and its tone error ranges from 0.05 to 0.92 dB. The mean swing moves by +0.20 V with a standard error of 0.07 V. These are overload episodes of 50 to 100 clocks in the middle of the run, after which the loop recovers. The coarser steps through the edges (the rising edge's regeneration and the falling edge's DAC switching) are the likely cause. In the 80-clock runs trtol 14 cut the points in the 10 ns after the edges from 38 to 30 a clock, left the 9 points between the edges alone and cut the rejected points from 579 to 125.
+
+The 10 ns ceiling alone saves 29% of the iterations and about a quarter of the analysis time. Its mean swing agrees with the defaults' (a difference of -0.015 V, standard error 0.034 V), but its mean tone error is higher by 0.048 dB with a standard error of 0.019 dB. The move is 2.6 standard errors from zero and may lie anywhere from about 0.01 to 0.09 dB, so the 0.05 dB bound is not shown, and the move is probably real. Its early trajectory error is about 15 times that of the defaults, and its bits first differ from the reference's at clock 23 instead of 56.
+
+Further settings were dropped for these reasons:
+
+- `option bypass=1` puts the operating point on the comparator latch's balance point (dout at 0.88 V at t = 0, every state pair equal), after which the states run to 1.5 V. The same may have caused the earlier result of 3.41 dB and 1.027 V at ss with bypass (below), which was not rerun. Setting bypass only after the operating point, with `stop when time > 5e-7` and `resume`, ended the run at the stop with "Too many iterations without convergence" in batch mode.
+- `option minbreak=1.5e-9` was meant to merge the two corners of each clock ramp, but the run made exactly the points of the 10 ns ceiling alone.
+- trtol 20 saves only 4% of the iterations over trtol 14, and trtol 14 already fails.
+
+The first attempt, on the first circuit with trim codes 15 and 14, compared single runs with a reltol 1e-4, 1 ns reference (scratch decks, tt, 2026-12-20):
+
+| Setting | Tone error (dB) | Swing (V) | Note |
+|---|---|---|---|
+| defaults | 0.929 | 0.465 | 29,836 points, 120,481 iterations, 778 s |
+| 10 ns ceiling, bypass | 0.868 | 0.424 | 18,153 points, 87,636 iterations, 482 s |
+| 10 ns ceiling | 0.782 | 0.471 | 1.25 times faster than the defaults |
+| 10 ns ceiling, reltol 2e-3 | 1.419 | 0.537 | |
+| 10 ns ceiling, trtol 14 | 0.867 | 0.523 | |
+| 10 ns ceiling, bypass, trtol 14 | 1.526 | 0.528 | |
+| 10 ns ceiling, gear integration | 0.887 | 0.460 | more points than the defaults |
+| 10 ns ceiling, bypass, vntol 1e-5, abstol 1e-11 | 0.973 | 0.446 | no fewer iterations than bypass alone |
+| 20 ns ceiling, bypass | 0.722 | 0.603 | |
+| reference: reltol 1e-4, 1 ns ceiling | 0.845 | 0.433 | 77,957 points, 282,638 iterations, about 2,900 s |
+
+The bench then ran with the 10 ns ceiling and bypass and read 3.41 dB of tone error and a 1.027 V swing at ss, -40 C, 1.62 V, and 0.573 dB, 0.548 V at ff (modulator bench, schematic, 2026-12-20), where the CI run of that time with the defaults read 0.30 dB at ss. Single runs cannot separate a setting from the draw of the bit sequence, which is why the ensembles above replaced them.
+
+Neither setting keeps the tone error within 0.05 dB, so the bench stays on ngspice's defaults and the tone run is not faster. The 10 ns ceiling also lengthens the steps 2 to 10 ns after each edge, and these runs do not tell whether its move comes from there or from the steps between the edges.
 
 ## Headroom at ss, -40 C, 1.62 V
 
@@ -48,8 +106,6 @@ Other settings were tried on the same deck and dropped:
 | resonator2's common-mode tails, gm_input's output sinks (xmn4, xmn6) | +3 to +16 mV | at the edge |
 
 The states held their common modes (a1 0.665 V, b1 0.859 V, a2 0.917 V, b2 0.901 V), and the tone run at this corner still returns the tone (modulator bench), but resonator2's pairs in triode set its gm by mobility, which is one cause of its drift and Q at -40 C (resonator notes).
-
-The modulator bench with these two settings then read 3.41 dB of tone error and a 1.027 V swing at ss, -40 C, 1.62 V, and 0.573 dB, 0.548 V at ff (modulator bench, schematic, 2026-12-20), where the last CI run with the default settings read 0.30 dB at ss. The bench is back on ngspice's defaults, so the tone run is not faster yet.
 
 On the circuit of this release's CI run (f9f9f4f, with the reworked resonators and the comparator's idle reset in place of the push), `make headroom` found 10 devices in triode, worst -33 mV: resonator2's input pair xmgcp/xmgcn (-33 mV) and its replicas (-2 mV), resonator1's a1-to-b1 pair xmbap/xmban (-15 mV) and resonator1's common-mode tails xmtbp/xmtbn (-17 mV) and xmtap/xmtan (0 mV). resonator2's other pairs and replicas, which read -76 to -32 mV before, now sit at the edge, +3 to +50 mV.
 
