@@ -23,11 +23,14 @@ def probed_cells(text):
         match = re.match(r"^\.subckt\s+(\S+)", line, re.IGNORECASE)
         if match:
             current = match.group(1)
-        gate = re.match(r"^(XMinj([ab]))\s+(\S+)\s+(pcm[ab])\s+(.*)$", line)
+        # an injector finger by its nets, so that an extracted netlist with its renumbered
+        # fingers and either terminal order is broken at every finger
+        gate = re.match(r"^(X\S+)\s+(\S+)\s+(pcm([ab]))\s+(\S+)\s+(\S+\s+sky130_fd_pr__pfet.*)$", line)
         if current in LOOPS and gate:
-            name, side, drain, net, rest = gate.groups()
-            line = f"{name} {drain} {net}i {rest}"
-            found.add((current, side))
+            name, first, net, side, second, rest = gate.groups()
+            if {first, second} == {f"pg{side}", "vdd"}:
+                line = f"{name} {first} {net}i {second} {rest}"
+                found.add((current, side))
         if current in LOOPS and re.match(r"^\.ends", line, re.IGNORECASE):
             for side in "ab":
                 out += [f"vbrk{side} pcm{side}i pcm{side} dc 0 ac 0", f"iinj{side} 0 pcm{side}i dc 0 ac 0"]

@@ -232,6 +232,31 @@ def test_injection_sources_go_in_every_common_mode_loop():
     assert "vbrkb pcmbi pcmb" in first
 
 
+EXTRACTED_CELLS = """.subckt resonator1 vdd vss a b
+X3 pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.875 l=2
+X17 vdd pcma pga vdd sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.875 l=2
+X18 pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.875 l=2
+X40 vdd pcmb pgb vdd sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.72 l=4
+X41 cmb1p pcmb pgb vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.72 l=4
+.ends resonator1
+.subckt resonator2 vdd vss a b
+XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
+XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
+.ends resonator2
+"""
+
+
+def test_every_extracted_injector_finger_is_broken():
+    import stability
+    probed = stability.probed_cells(EXTRACTED_CELLS)
+    assert "X3 pga pcmai vdd vdd" in probed
+    assert "X17 vdd pcmai pga vdd" in probed
+    assert "X40 vdd pcmbi pgb vdd" in probed
+    # the diode and a device on other nets keep their gates
+    assert "X18 pcma pcma vdd vdd" in probed
+    assert "X41 cmb1p pcmb pgb vss" in probed
+
+
 def test_missing_injector_gate_fails():
     import stability
     with pytest.raises(common.BenchError, match="injector"):
