@@ -128,8 +128,8 @@ XMD3 th pdiv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd
 * unit copy of XMD2, feeds the divider
 
 * divider, taps about 0.8 V
-XRMID th tl vss sky130_fd_pr__res_high_po w=1 l=20.59
-* 7.1k, 35.7 mV at 5 uA, set by the loop solver from the measured trip points
+XRMID th tl vss sky130_fd_pr__res_high_po w=1 l=21.52
+* 7.4k, 37.2 mV at 5 uA, set by the loop solver from the measured trip points
 XRBOT tl vss vss sky130_fd_pr__res_high_po w=1 l=473.3
 * 154.2k, tap common mode 0.8 V
 

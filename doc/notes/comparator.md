@@ -52,6 +52,65 @@ The benches were run with the pushed fixtures and with the idle reset, one corne
 
 The other differences come from the bit that the operating point holds, which the push did not fix (below), and the ss columns of the reset carry the open operating-point problem at -40 C, 1.62 V. The CPU time of one trim sweep (33 AC analyses with their operating points) was 108 s with the reset against 126 s with the push at ss, 85 C, 1.98 V, and 160 s against 151 s at tt, -40 C, 1.98 V.
 
+## Mismatch
+
+The loop bench takes the direct path as half the distance between the two trip points, so the comparator's offset drops out of it. What mismatch does to the comparator shows only through the size of the direct path, and that is what the mismatch row of the pulse response sees. Per percent of ratio error the pulse error moves by 0.116% for dac3, 0.035% for the direct path, 0.022% for dac2 and 0.003% for dac4 (from the loop bench's nominal run at tt, holding dac1).
+
+The eight samples of the loop bench at tt before the divider retune below (`signoff sim signoff/midnotch.toml loop --corner tt_027C_1v80 --samples 8`, schematic, 2026-12-20) read as follows. The last two columns recompute the same sample's pulse error with the direct path set to the value the samples' own loop asks for, and with the four DAC currents set to their nominal values.
+
+| Sample | Pulse error (%) | Direct path, measured / wanted (mV) | b2 common mode (V) | Tap difference (mV) | Direct path as wanted (%) | DACs nominal (%) |
+|---|---|---|---|---|---|---|
+| none | 0.180 | 38.9 / 40.5 | 0.865 | 36.1 | 0.133 | |
+| 1 | 0.803 | 30.1 / 40.4 | 0.927 | 35.7 | 0.803 | 0.987 |
+| 2 | 1.018 | 30.6 / 43.4 | 0.824 | 34.2 | 0.094 | 1.139 |
+| 3 | 0.212 | 43.6 / 45.1 | 0.830 | 37.6 | 0.212 | 0.067 |
+| 4 | 0.894 | 38.6 / 43.3 | 0.864 | 36.0 | 0.894 | 0.722 |
+| 5 | 0.622 | 40.9 / 47.1 | 0.806 | 36.8 | 0.563 | 0.545 |
+| 6 | 0.663 | 46.6 / 55.4 | 0.775 | 37.0 | 0.360 | 0.536 |
+| 7 | 0.877 | 33.9 / 42.1 | 0.875 | 35.6 | 0.877 | 0.794 |
+| 8 | 0.738 | 32.4 / 39.4 | 0.856 | 36.6 | 0.497 | 0.743 |
+
+Sample 2 is the direct path alone. It reads 29.5% below what its loop wants, and with the direct path as wanted it would read 0.094%. Between samples the measured direct path spreads by 6.3 mV (one sigma, 16%), and the comparator offset ranges from -16 to +13 mV, but the offset does not count.
+
+Samples 1, 4 and 7 do not depend on the direct path at all. Swept from 30 to 47 mV it leaves them at 0.80%, 0.89% and 0.88%, because their largest error sits at a later clock. Those errors come from the resonators. Sample 1 has resonator1's coupling ratio (b1 into a1 over a1 into b1) at 0.67 against 0.85 without mismatch, samples 4 and 7 at 0.72 and 0.74, and gc ranges from 8.2 to 9.8 uS against 9.2. The wanted direct path also follows resonator2's trimmed capacitance: b2 reads 1.06 pF in sample 6 against 1.27 pF without mismatch, so that sample wants 55.4 mV. The DAC mismatch helps as often as it hurts (the last column), so larger DAC arrays would not lower the worst sample, and the DAC sizes are unchanged.
+
+### Where the direct path goes in sample 2
+
+We copied the bench's trip decks of sample 2, cut them at 170 clocks (every trip falls earlier) and took the draws apart with `alter` on each device's `delvto`. The copies must run with signoff's start-up file (`set ngbehavior=hsa`), because without it the same seed gives other draws (sample 2's bit 1 trip then read 47.1 mV instead of 28.1 mV). The direct path at tt, in mV:
+
+| Deck | Bit 0 trip | Bit 1 trip | Direct path |
+|---|---|---|---|
+| no mismatch, b2 at 0.865 V | -40.6 | 37.1 | 38.9 |
+| no mismatch, b2 at 0.824 V | -39.1 | 36.6 | 37.9 |
+| no mismatch, b2 at 0.927 V | -36.6 | 35.1 | 35.9 |
+| no mismatch, taps 44 mV lower (XRBOT 146.8k) | -32.1 | 29.6 | 30.9 |
+| sample 2 (b2 at 0.824 V) | -33.1 | 28.1 | 30.6 |
+| sample 2, regeneration devices without mismatch | -35.1 | 22.6 | 28.9 |
+| sample 2, input pairs and tails without mismatch | -26.6 | 36.1 | 31.4 |
+| sample 2, taps back at their nominal common mode (XRBOT 163k) | -39.1 | 30.1 | 34.6 |
+
+In sample 2 the bias block's ibg_cmp leg gives 4.77 uA instead of 5.02 uA. That takes the tap difference down 5.4% and, through XRBOT, the taps' common mode down 43 mV. The second effect is the larger one, because both tails work in triode during the integration (their nodes sit near 0.17 V half a nanosecond after the rising edge), so each pair's current follows its own gate common mode. Lowering the taps by 44 mV at nominal takes 8 mV off the direct path (0.18 mV per mV), while moving b2 by the same amount moves it by about 1 mV. One percent of ibg_cmp therefore moves the direct path by about 4.7%. Of sample 2's 8.3 mV shortfall against the nominal, about 6 mV comes from ibg_cmp, 1 mV from b2's lower common mode and the rest from the comparator's own devices. Neither the regeneration devices nor the input pairs account for it on their own, so larger devices in the StrongARM would not bring sample 2 back.
+
+Current-source tails would remove the common-mode lever. In sample 6 the same lever happens to raise the direct path towards the 55.4 mV its resonator2 wants, so with the direct path following the tap difference alone that sample would read 1.09% (0.98% with the retuned divider below, both recomputed from its measured loop), against 0.66% now. Sample 2 would gain (0.53%), but the worst sample would not. The tails are therefore unchanged.
+
+### Divider retune
+
+`design/retune_loop.py` on the nominal run asked for the direct path 4.3% up (38.9 to 40.5 mV), dac3 1.1% down and dac4 0.9% up. dac3 cannot move by less than one of its 0.125 uA units (4.5%) and dac4's share of the pulse error is negligible, so only the divider's middle resistor changed, from 7.1k to 7.4k (XRMID 20.59 to 21.52 um). Nothing changed in the top level. The loop bench then read as follows (`signoff sim signoff/midnotch.toml loop --corner tt_027C_1v80 --samples 8`, schematic, 2026-12-20).
+
+| Sample | Pulse error before (%) | Pulse error after (%) | Direct path after, measured / wanted (mV) |
+|---|---|---|---|
+| none | 0.180 | 0.133 | 40.6 / 40.5 |
+| 1 | 0.803 | 0.803 | 31.3 / 40.4 |
+| 2 | 1.018 | 0.918 | 31.9 / 43.4 |
+| 3 | 0.212 | 0.159 | 45.6 / 45.1 |
+| 4 | 0.894 | 0.894 | 40.6 / 43.3 |
+| 5 | 0.622 | 0.563 | 42.1 / 47.1 |
+| 6 | 0.663 | 0.492 | 49.4 / 55.4 |
+| 7 | 0.877 | 0.877 | 35.4 / 42.1 |
+| 8 | 0.738 | 0.672 | 33.1 / 39.4 |
+
+Every sample now meets the row's 1.0%, but sample 2, still the worst, keeps little margin. The comparator delay (1.5 ns) and the DAC delay (0.3 ns) did not move. Samples 1, 4 and 7 are the resonators' and stay at 0.80 to 0.89% whatever the comparator does.
+
 ## Failures met
 
 A NAND SR latch driven straight from the StrongARM outputs made the decision follow the previous one for inputs up to 80 mV. The NAND input capacitance depends on the latch state, and the fast tail left almost no integration gain. Inverters now sit between the StrongARM and a NOR SR latch, and the tails are 1 um long devices that slow the integration.
@@ -98,4 +157,4 @@ The trip point still moves from 24.3 mV at ss to 34.9 mV at ff. About half of it
 
 Swapping pair 2's gate parasitics between the taps on every bit toggle moves the taps by about 1%, and they recover with 320 ns. The trip point therefore depends on the recent bit history by about 0.3 mV. The bench sets the starting state with a nodeset so the figures repeat.
 
-The nominal offset is zero by symmetry. One mismatch sample (tt_mm, seed 7) gave -8.6 mV of offset with the direct path still at 31.4 mV. Larger input pairs and regeneration devices would bring it down, but only a few samples have been run so far.
+The direct path of the samples still spreads with ibg_cmp through the taps' common mode (see Mismatch). A tap common mode that does not scale with the bias current, or tails that do not depend on it, would remove most of that spread, but the resonators' share (samples 1, 4 and 7) stays either way.
