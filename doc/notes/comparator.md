@@ -111,6 +111,16 @@ Current-source tails would remove the common-mode lever. In sample 6 the same le
 
 Every sample now meets the row's 1.0%, but sample 2, still the worst, keeps little margin. The comparator delay (1.5 ns) and the DAC delay (0.3 ns) did not move. Samples 1, 4 and 7 are the resonators' and stay at 0.80 to 0.89% whatever the comparator does.
 
+At the other corners, without mismatch (`--samples 0`, schematic, 2026-12-20), the loop bench reads:
+
+| Corner | Trip points (mV) | Comparator delay, DAC delay (ns) | Pulse error (%) |
+|---|---|---|---|
+| tt, 27 C, 1.8 V | -42.1, +39.1 | 1.5, 0.3 | 0.133 |
+| ss, -40 C, 1.62 V | -30.6, +30.6 | 2.0, 0.3 | 1.492 |
+| ff, 85 C, 1.98 V | -33.6, +33.6 | 1.0, 0.2 | 1.185 |
+
+The pulse error at ss and ff does not depend on the direct path (the same loops with the old divider recompute to the same figures). It comes from the DAC paths against the resonators at those corners (dac4 81% high and dac2 27% low at ss, dac2 74% high at ff), which only the tt row judges. The operating point at ss was reached by true gmin stepping.
+
 ## Failures met
 
 A NAND SR latch driven straight from the StrongARM outputs made the decision follow the previous one for inputs up to 80 mV. The NAND input capacitance depends on the latch state, and the fast tail left almost no integration gain. Inverters now sit between the StrongARM and a NOR SR latch, and the tails are 1 um long devices that slow the integration.
