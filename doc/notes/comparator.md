@@ -119,7 +119,7 @@ At the other corners, without mismatch (`--samples 0`, schematic, 2026-12-20), t
 | ss, -40 C, 1.62 V | -30.6, +30.6 | 2.0, 0.3 | 1.492 |
 | ff, 85 C, 1.98 V | -33.6, +33.6 | 1.0, 0.2 | 1.185 |
 
-The pulse error at ss and ff does not depend on the direct path (the same loops with the old divider recompute to the same figures). It comes from the DAC paths against the resonators at those corners (dac4 81% high and dac2 27% low at ss, dac2 74% high at ff), which only the tt row judges. The operating point at ss was reached by true gmin stepping.
+The pulse error at ss and ff does not depend on the direct path (the same loops with the old divider recompute to the same figures). It comes from the DAC paths against the resonators at those corners (dac4 81% high and dac2 27% low at ss, dac2 74% high at ff), which only the tt row judges. The operating point at ss was reached by true gmin stepping. The tone run at tt with the retuned divider (modulator bench, tt_027C_1v80, schematic, 2026-12-20) read a tone error of 0.147 dB, a largest state of 0.484 V and 0.850 mW, against 0.11 dB, 0.466 V and 0.850 mW before.
 
 ## Failures met
 
