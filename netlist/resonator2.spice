@@ -199,10 +199,12 @@ Xub2_31 b2p b2n t31 vss resonator2_unit side=4.34 wsw=0.42 $ step 31, 39.7 fF
 * All grounded, so the common-mode loops keep their margin at code 0, where the ladder adds no
 * common-mode load. The resistor in series with each one gives the node a defined loss of
 * w R C, which covers the transconductors' lag where it is largest (ss, cold, low codes).
-XCgap rca2p vss sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19 $ 0.825 pF, 0.914 pF per side at code 0
-XCgan rca2n vss sky130_fd_pr__cap_mim_m3_1 w=20.19 l=20.19 $ 0.825 pF, 0.914 pF per side at code 0
-XCgbp rcb2p vss sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ 0.789 pF, 0.908 pF per side at code 0
-XCgbn rcb2n vss sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75 $ 0.789 pF, 0.908 pF per side at code 0
+* 5% above the first sizing, which left ff at code 31 short of fs/4 once the loop was retuned
+* for the extracted resonator1.
+XCgap rca2p vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75 $ 0.871 pF, 0.960 pF per side at code 0
+XCgan rca2n vss sky130_fd_pr__cap_mim_m3_1 w=20.75 l=20.75 $ 0.871 pF, 0.960 pF per side at code 0
+XCgbp rcb2p vss sky130_fd_pr__cap_mim_m3_1 w=20.31 l=20.31 $ 0.834 pF, 0.953 pF per side at code 0
+XCgbn rcb2n vss sky130_fd_pr__cap_mim_m3_1 w=20.31 l=20.31 $ 0.834 pF, 0.953 pF per side at code 0
 XRcap a2p rca2p vss sky130_fd_pr__res_high_po w=5.73 l=9 $ 580 ohm, 71 of it the heads, which have no TC
 XRcan a2n rca2n vss sky130_fd_pr__res_high_po w=5.73 l=9 $ matches Rcap
 XRcbp b2p rcb2p vss sky130_fd_pr__res_high_po w=5.73 l=9 $ matches Rcap
