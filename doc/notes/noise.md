@@ -50,6 +50,8 @@ The row asks for 60 nV/rtHz at the worst corner. Each figure below is the noise 
 
 The routes tried so far trade noise against the 1.0 mW power row, and none comes within a factor of four of the row with this kit's device noise.
 
+The extracted resonator1 with its smaller b1 capacitors (layout notes, Q flips and the ladder runs out) made it worse. The noise bench read 314.2 nV/rtHz at tt (328.4 at 85 C) and 504.7 at ss, -40 C (380.8 at 85 C) in a `signoff run` of commit 547df3b, against 291.5, 321.9, 339.6 and 349.8 in the CI run of f9f9f4f. b1's share of the input noise goes as Ca/Cb, and b1 now carries 0.67 pF less a side, which fits the direction, but the change also brought the drawn block, its finger models and the loop retune, and no run has split them. Raising the a1-to-b1 stage's gm instead of cutting Cb would recentre the block without that cost, at a few microwatts and a new layout of that pair.
+
 ## Per-device table
 
 <!-- noise-table: begin -->
