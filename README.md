@@ -27,34 +27,33 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-The figures below come from the transistor schematics, and from the extracted layout where a row says so. Unless the last column says otherwise, each comes from the whole `signoff run` inside `bash .ci/run` on a fresh clone of commit f9f9f4f (2026-12-20), whose circuit is this release's. Noise is an ngspice `.noise` estimate with the loop open.
+The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. Each names its run in the last column. "Final benches" are `signoff sim` runs of the modulator, loop, resonator2, stability and startup benches on this release's netlists (2026-12-20), "pre-run" is a whole `signoff run signoff/midnotch.toml` of commit 547df3b (resonator1 and its loop retune as released, before the start-up bypass and the 5% larger resonator2 capacitors), and CI is `bash .ci/run`. Noise is an ngspice `.noise` estimate with the loop open.
 
 | Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status | Run |
 |---|---|---|---|---|---|
-| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.11 dB | | met | CI run |
-| tone_corners | 1.0 dB max | 0.11 dB | 1.26 dB (ss, -40 C, 1.62 V) | pending | CI run |
-| swing_typical, largest state | 0.6 V max | 0.466 V | | met | CI run |
-| swing_corners | 0.6 V max | 0.466 V | 0.628 V (ss) | pending | CI run |
-| power | 1.0 mW max | 0.850 mW | | met | CI run |
-| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 291.5 (27 C), 321.9 (85 C) | 349.8 (ss, 85 C run) | pending | CI run |
-| pulse_response | 1.0% max | 0.18% | typical only | met | CI run |
-| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.21 to 1.02 | 1.018% (sample 2) | pending | CI run |
-| trim_resonator1, centre over T and V | 1.5% max | 1.00% at 27 C, 1.8 V | 7.9% (ff, 85 C, 1.62 V) | pending | CI run |
-| trim_resonator2 | 1.5% max | 1.13% at 27 C, 1.8 V | 14.7% (ss, -40 C, 1.62 V) | pending | CI run |
-| q_resonator1, signed | 25 min | +120.6 | +66.2 (ff, 85 C, 1.98 V) | met | CI run |
-| q_resonator1, extracted | 25 min | +122.7 (code 10) | +66.3 (ff, code 24); not measured at ss (code 0 leaves the centre 4.97% low) | pending | CI run, `signoff run signoff/resonator1.toml` |
-| q_resonator1_mismatch (own row) | positive, 8 seeds | 85.8 to 137.0 | | met | CI run |
-| q_resonator2, signed | 25 min | +103.1 | +82.2 (ff, 85 C, 1.98 V) | met | CI run |
-| q_resonator2_mismatch (own row) | positive, 8 seeds | 86.5 to 123.0 | | met | CI run |
-| stability, phase margin | 45 deg min | 64.0 deg | 64.0 deg (tt, resonator1's a1 loop at code 0) | met | CI run |
-| startup_time, DAC cells included | 20 us max | 21.9 us (dac1, 10 us ramp) | 26.5 us (ss) | pending | CI run |
-| startup_state | 0.98 to 1.02 | 0.99994 | 0.99954 | met | CI run |
+| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.096 dB | | met | final benches |
+| tone_corners | 1.0 dB max | 0.096 dB | 0.73 dB (ff, 85 C, 1.98 V) | met | final benches |
+| swing_typical, largest state | 0.6 V max | 0.476 V | | met | final benches |
+| swing_corners | 0.6 V max | 0.476 V | 0.656 V (ff) | pending | final benches |
+| power | 1.0 mW max | 0.869 mW | | met | final benches |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 314.2 (27 C), 328.4 (85 C) | 504.7 (ss, -40 C run) | pending | pre-run |
+| pulse_response | 1.0% max | 0.216% | typical only | met | final benches |
+| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | PULSE_MC | PULSE_MC_WORST | PULSE_MC_STATUS | final benches |
+| trim_resonator1, centre over T and V | 1.5% max | 1.02% at 27 C, 1.8 V | 11.19% (ss, -40 C, 1.62 V) | pending | pre-run |
+| trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.59% (ff, 85 C, 1.62 V) | pending | final benches |
+| q_resonator1, signed, extracted | 25 min | +157.1 (code 16) | +73.5 (ff, code 29) | met | pre-run, and `signoff run signoff/resonator1.toml` |
+| q_resonator1_mismatch (own row) | positive, 8 seeds | 145.7 to 207.9 | | met | pre-run |
+| q_resonator2, signed | 25 min | +101.8 (code 16) | +78.6 (ff, code 31) | met | final benches |
+| q_resonator2_mismatch (own row) | positive, 8 seeds | 94.6 to 124.9 | | met | pre-run |
+| stability, phase margin | 45 deg min | 54.5 deg | 54.1 deg (ff, resonator1's a1 loop at code 0) | met | final benches |
+| startup_time, DAC cells included | 20 us max | 7.87 us | 9.51 us (ss, dac1, 10 us ramp) | met | final benches |
+| startup_state | 0.98 to 1.02 | 0.99994 | 0.99994 | met | final benches |
 | sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built | |
 | logic_bench, logic_reset, flow_* | | | | logic not built | |
 
-Q at points of the trim rows that no Q row judges still falls low where gm_input's outputs leave saturation (resonator1 13.9 at ff, 85 C, 1.62 V and 34.7 at tt, 85 C, 1.62 V). The six crossed corners of `make crossed` are recorded in doc/notes/crossed_corners.md and the integration notes.
+The centre of both resonators still moves with supply more than with temperature: resonator1 moves 5.7% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). Q at points of the trim rows that no Q row judges still falls low where gm_input's outputs leave saturation (resonator1 13.5 at ff, 85 C, 1.62 V, pre-run). The six crossed corners of `make crossed` were last run on commit 8a08217 and are recorded in doc/notes/crossed_corners.md and the integration notes.
 
-resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic (334 devices in Netgen's count, 39 ports). Extracted, the 0.24 to 0.28 pF of b1 wiring a side and the drawn finger widths move its centre about seven codes down (Q stays positive at tt and ff, +122.7 and +66.3 in the CI run), and at ss the ladder cannot reach fs/4, so the modulator's configuration still simulates the schematic until resonator1 is redesigned to take its own wiring.
+resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic, which carries the layout's finger counts. b1's fixed capacitors leave room for the drawn wiring, so the extracted block trims at codes 6, 16 and 29 (ss, tt, ff), and the modulator's configuration simulates the extracted netlist.
 
 Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. The revised first stage that the noise row needs was planned and reviewed before it was built. The review (rows F1 to F9 of the design review table) showed that the plan cannot meet the noise row within the power row with this kit's NMOS noise, so the first stage is still the first circuit's.
 
@@ -83,7 +82,7 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
 | `make headroom` | the operating point at ss, -40 C, 1.62 V with 0.3 V held differentially on every state, with every device's Vds - Vdsat |
 | `make crossed` | every block's short bench at six crossed corners outside sign-off, written to doc/notes/crossed_corners.md |
 
-`bash .ci/run` is what CI runs. Its whole run on a fresh clone of f9f9f4f took 3564 s on 8 cores (3324 s of it the modulator's configuration), against the 30-minute aim.
+`bash .ci/run` is what CI runs. Its last timed whole run, on a fresh clone of f9f9f4f, took 3564 s on 8 cores (3324 s of it the modulator's configuration), against the 30-minute aim. The tone run, the longest pole, could not be halved with ngspice's own controls without moving its figures (integration notes, Tone run time).
 
 ## Tools
 

@@ -123,8 +123,12 @@ On the circuit of this release's CI run (f9f9f4f, with the reworked resonators a
 
 One run could not judge its block. At ff, -40 C and 1.98 V with high resistors, the start-up bench's reference operating point (start-up legs cut, node guesses by supply) lands on the band-gap's zero-current state, with Vbg at 0.58 V. Guesses for va from 0.70 to 0.75 V and for the PMOS gates from the ss to the ff values did not move it, which points to gmin stepping dropping the guesses as it does for the comparator's latch. The transient in the same run starts the band-gap, whose current settles near 4.5 uA with va near 0.81 V, so the block starts there. The reference for that corner is still missing, and the run is counted as not met.
 
+The start-up bench alone was run again at the six crossed corners after the DAC filter's power-up bypass (startup bench, schematic, 2026-12-20, table in the DAC notes). Every loop settles within 10.0 us there, and the reference operating point at ff, -40 C, 1.98 V with high resistors now finds the running band-gap. The other benches have not been run at the crossed corners since 8a08217.
+
 ## Loop retune after the resonator and comparator changes
 
 With the reworked resonators, the finger-per-unit DAC arrays and the comparator's idle reset in place, the loop bench at tt read a pulse error of 0.997%, against 1.0. The measured errors were dac3 -8.4%, dac4 -19.1% and the direct path -14.6%: resonator2's fixed capacitance had changed, and the idle reset moved the bit-1 trip point from 36.1 to 32.6 mV. `design/retune_loop.py` on that run asked for dac3 at 2.753 uA, dac4 at 0.0468 uA and a direct path of 40.2 mV. dac3 could not take 2.75 uA in its old units (two units of 5 uA over nref give 2.5 or 3.3 uA), so cells between 1 and 5 uA now use 0.125 uA units, and dac3 is 22 of them. dac4 went to 0.0435 uA and the divider's middle resistor from 6.1 to 7.1 kohm. The loop bench then read 0.18% at tt, with ratio errors of +0.2% (dac2), +1.1% (dac3), -0.9% (dac4) and -4.1% (direct) (loop bench, schematic, 2026-12-20).
 
 With the extracted resonator1 in every bench, the loop bench at tt read a pulse error of 0.748%, with ratio errors of +12.7% (dac2), +6.6% (dac3), +4.5% (dac4) and +1.7% (direct). b1 now holds less capacitance at the trimmed code (2.62 pF measured by the bench), so dac2's coefficient rose the most. `design/retune_loop.py` on that run asked for dac2 at 0.158 uA, dac3 at 2.612 uA, dac4 at 0.0416 uA and 0.983 of the direct path. dac3 took 21 units of 0.125 uA (2.625 uA) and the divider's middle resistor went from 7.1 to 7.0 kohm (l = 20.24 um). The next loop bench run at tt read 0.216%, with ratio errors of -1.5% (dac2), +1.8% (dac3), -1.8% (dac4) and +0.7% (direct) (loop bench, resonator1 extracted, the rest schematic, 2026-12-20).
+
+The modulator bench on the release netlists (resonator1 extracted, 2026-12-20) read a tone error of 0.096, 0.496 and 0.732 dB and a largest state of 0.476, 0.514 and 0.656 V at tt, ss and ff, with the codes 16 and 16, 6 and 2, 29 and 31. The ss figures are back inside both rows (1.26 dB and 0.628 V in the CI run of f9f9f4f), and ff's swing is now over the 0.6 V row, with the supply drawing 1.41 mW during that run against 0.87 mW at tt, which points at overload episodes rather than a steady larger state. At ff resonator2 sits at code 31, chosen by the joint rule 1.3% below fs/4, and the loop was retuned at tt only. Which of these sets the ff swing has not been run apart.
