@@ -38,7 +38,7 @@ The figures below come from the transistor schematics, with resonator1 simulated
 | power | 1.0 mW max | 0.869 mW | | met | final benches |
 | noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 314.2 (27 C), 328.4 (85 C) | 504.7 (ss, -40 C run) | pending | pre-run |
 | pulse_response | 1.0% max | 0.216% | typical only | met | final benches |
-| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | PULSE_MC | PULSE_MC_WORST | PULSE_MC_STATUS | final benches |
+| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.215 to 0.621 | 0.621% (sample 8) | met | final benches |
 | trim_resonator1, centre over T and V | 1.5% max | 1.02% at 27 C, 1.8 V | 11.19% (ss, -40 C, 1.62 V) | pending | pre-run |
 | trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.59% (ff, 85 C, 1.62 V) | pending | final benches |
 | q_resonator1, signed, extracted | 25 min | +157.1 (code 16) | +73.5 (ff, code 29) | met | pre-run, and `signoff run signoff/resonator1.toml` |

@@ -121,6 +121,10 @@ At the other corners, without mismatch (`--samples 0`, schematic, 2026-12-20), t
 
 The pulse error at ss and ff does not depend on the direct path (the same loops with the old divider recompute to the same figures). It comes from the DAC paths against the resonators at those corners (dac4 81% high and dac2 27% low at ss, dac2 74% high at ff), which only the tt row judges. The operating point at ss was reached by true gmin stepping. The tone run at tt with the retuned divider (modulator bench, tt_027C_1v80, schematic, 2026-12-20) read a tone error of 0.147 dB, a largest state of 0.484 V and 0.850 mW, against 0.11 dB, 0.466 V and 0.850 mW before.
 
+### With resonator1 extracted
+
+The divider retune above was made with resonator1's schematic. Once the modulator's configuration simulated the drawn resonator1, the loop retune there asked for the direct path 1.7% down instead, and the divider went to 7.0k (integration notes, Loop retune). The eight samples then read 0.314, 0.480, 0.299, 0.245, 0.544, 0.258, 0.215 and 0.621% against 0.216% without mismatch (loop bench, tt_027C_1v80, `--samples 8`, resonator1 extracted, release netlists, 2026-12-20). The extracted block draws every finger as a device of its own with its own mismatch, where the schematic had one draw for each wide device, and its b1 holds less capacitance, so the samples are not comparable one for one with the table above. The split of the mismatch above was not repeated on this circuit.
+
 ## Failures met
 
 A NAND SR latch driven straight from the StrongARM outputs made the decision follow the previous one for inputs up to 80 mV. The NAND input capacitance depends on the latch state, and the fast tail left almost no integration gain. Inverters now sit between the StrongARM and a NOR SR latch, and the tails are 1 um long devices that slow the integration.
