@@ -239,11 +239,7 @@ X18 pcma pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.4 as=0.2 ps=1.4 w=
 X40 vdd pcmb pgb vdd sky130_fd_pr__pfet_01v8_lvt ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.72 l=4
 X41 cmb1p pcmb pgb vss sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.4 as=0.2 ps=1.4 w=0.72 l=4
 .ends resonator1
-.subckt resonator2 vdd vss a b
-XMinja pga pcma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
-XMinjb pgb pcmb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4
-.ends resonator2
-"""
+""" + FAKE_CELLS[FAKE_CELLS.index(".subckt resonator2"):]
 
 
 def test_every_extracted_injector_finger_is_broken():

@@ -38,7 +38,7 @@ def header(process, temp, vdd, seed=None):
     return lines
 
 
-def device_models(path, instance):
+def device_models(path):
     """Model of each MOSFET of the resonator's schematic, by lower-case instance name."""
     models = {}
     with open(path) as handle:
@@ -178,8 +178,7 @@ def main():
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("\n".join(SPICEINIT) + "\n")
-    models = device_models(args.cell or os.path.join(args.netlist, f"{args.resonator}.spice"),
-                           RESONATORS[args.resonator][2])
+    models = device_models(args.cell or os.path.join(args.netlist, f"{args.resonator}.spice"))
     with open(os.path.join(workdir, "budget.sp"), "w") as handle:
         handle.write(deck(args, models))
     with open(os.path.join(workdir, "budget.log"), "w") as log:

@@ -36,15 +36,15 @@ The figures below come from the transistor schematics, with resonator1 simulated
 | swing_typical, largest state | 0.6 V max | 0.476 V | | met | final benches |
 | swing_corners | 0.6 V max | 0.476 V | 0.656 V (ff) | pending | final benches |
 | power | 1.0 mW max | 0.869 mW | | met | final benches |
-| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 314.2 (27 C), 328.4 (85 C) | 504.7 (ss, -40 C run) | pending | pre-run |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 314.2 (27 C, pre-run), 328.5 (85 C, CI run of fbe6e15) | 504.8 (ss, -40 C run) | pending | CI run of fbe6e15 |
 | pulse_response | 1.0% max | 0.216% | typical only | met | final benches |
 | pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.215 to 0.621 | 0.621% (sample 8) | met | final benches |
 | trim_resonator1, centre over T and V | 1.5% max | 1.02% at 27 C, 1.8 V | 11.19% (ss, -40 C, 1.62 V) | pending | pre-run |
 | trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.59% (ff, 85 C, 1.62 V) | pending | final benches |
 | q_resonator1, signed, extracted | 25 min | +157.1 (code 16) | +73.5 (ff, code 29) | met | pre-run, and `signoff run signoff/resonator1.toml` |
-| q_resonator1_mismatch (own row) | positive, 8 seeds | 145.7 to 207.9 | | met | pre-run |
+| q_resonator1_mismatch (own row) | positive, 8 seeds | 144.9 to 215.3 | | met | CI run of fbe6e15 |
 | q_resonator2, signed | 25 min | +101.8 (code 16) | +78.6 (ff, code 31) | met | final benches |
-| q_resonator2_mismatch (own row) | positive, 8 seeds | 94.6 to 124.9 | | met | pre-run |
+| q_resonator2_mismatch (own row) | positive, 8 seeds | 82.6 to 114.2 | | met | CI run of fbe6e15 |
 | stability, phase margin | 45 deg min | 54.5 deg | 54.1 deg (ff, resonator1's a1 loop at code 0) | met | final benches |
 | startup_time, DAC cells included | 20 us max | 7.87 us | 9.51 us (ss, dac1, 10 us ramp) | met | final benches |
 | startup_state | 0.98 to 1.02 | 0.99994 | 0.99994 | met | final benches |
@@ -82,7 +82,7 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
 | `make headroom` | the operating point at ss, -40 C, 1.62 V with 0.3 V held differentially on every state, with every device's Vds - Vdsat |
 | `make crossed` | every block's short bench at six crossed corners outside sign-off, written to doc/notes/crossed_corners.md |
 
-`bash .ci/run` is what CI runs. Its last timed whole run, on a fresh clone of f9f9f4f, took 3564 s on 8 cores (3324 s of it the modulator's configuration), against the 30-minute aim. The tone run, the longest pole, could not be halved with ngspice's own controls without moving its figures (integration notes, Tone run time).
+`bash .ci/run` is what CI runs. Its whole run on a fresh clone of fbe6e15 took 3037 s on 8 cores (2678 s of it the modulator's rows), against the 30-minute aim. The tone run, the longest pole, could not be halved with ngspice's own controls without moving its figures (integration notes, Tone run time).
 
 ## Tools
 
