@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Trimmed resonator: code from the 27 C, 1.8 V search, then centre and signed Q at this run's point."""
+"""Trimmed resonator: code from the 27 C, 1.8 V search, then centre and signed Q at this run's point,
+with the bit held and with the states centred."""
 import os
 import sys
 
@@ -29,6 +30,8 @@ def main():
     largest_step = max(trim_search.steps_pct(centres).values())
     here = trim_search.sweep(resonator, [code], os.path.join(workdir, "point"), header, netlist)
     centre, q = here[code]
+    _, q_centred = trim_search.sweep(resonator, [code], os.path.join(workdir, "centred"), header, netlist,
+                                     centred=True)[code]
     drift_pct = 100.0 * (centre / centres[code] - 1.0)
     aim_pct = trim_search.AIM_PCT[resonator]
     actual_pct = 100.0 * (centre / trim_search.CENTRE_HZ - 1.0)
@@ -39,6 +42,7 @@ def main():
     common.report("centre_actual_pct", actual_pct)
     common.report("centre_error_pct", centre_error_pct(aim_pct, drift_pct, largest_step))
     common.report("q", q)
+    common.report("q_centred", q_centred)
 
 
 if __name__ == "__main__":

@@ -20,6 +20,9 @@ NOMINAL_STEP_PCT = 1.9
 # resonator: (injected state, read state)
 PORTS = {"resonator1": ("a1", "b1"), "resonator2": ("a2", "b2")}
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "netlist", "midnotch.spice")
+# a centred state sits within this of balance (the held bit leaves b1 about 0.12 V apart)
+CENTRED_LIMIT_V = 0.03
 
 
 class TrimError(RuntimeError):
@@ -77,9 +80,10 @@ def joint(code1, residual1, code2, residual2, centres2, target_hz=CENTRE_HZ):
     return moved, 100.0 * (centres2[moved] / target_hz - 1.0)
 
 
-def _deck_head(resonator, header, netlist, temp_c, vdd_v, top):
+def _deck_head(resonator, header, netlist, temp_c, vdd_v, top, centred=False):
     inject, read = PORTS[resonator]
-    top = top or os.path.join(ROOT, "netlist", "midnotch.spice")
+    top = top or TOP
+    sources, balance = balance_lines(top) if centred else ([], [])
     fixtures = [os.path.join(ROOT, "bench", name) for name in ("fixture_resonator.spice", "fixture_dut.spice")]
     lines = [f"{resonator} trim sweep", f".include {header}"]
     if temp_c is not None:
@@ -88,10 +92,10 @@ def _deck_head(resonator, header, netlist, temp_c, vdd_v, top):
         lines.append(f".param vdd={vdd_v}")
     lines += [f".param t{ladder}_{bit}=0" for ladder in (1, 2) for bit in range(BITS)]
     lines += [f".include {netlist}", f".include {top}"] + [f".include {path}" for path in fixtures]
-    lines += [f"iinj xdut.{inject}n xdut.{inject}p dc 0 ac 1u",
+    lines += [f"iinj xdut.{inject}n xdut.{inject}p dc 0 ac 1u", *sources,
               f".save v(xdut.{read}p) v(xdut.{read}n) v(dout) v(xdut.doutb)",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
-              *LATCH_CHECK]
+              *LATCH_CHECK, *balance]
     return lines
 
 
@@ -112,16 +116,17 @@ def _fine(read, name):
             "let fpk = vecmax(sel * real(frequency))"]
 
 
-def ac_deck(resonator, header, netlist, codes, temp_c=None, vdd_v=None, top=None):
+def ac_deck(resonator, header, netlist, codes, temp_c=None, vdd_v=None, top=None, centred=False):
     """One ngspice deck that sweeps the given codes, changing the trim sources with alter.
 
     The first code gets a wide sweep; each later one a narrow sweep around the
-    previous centre moved by one nominal step.
+    previous centre moved by one nominal step. centred takes back each DAC's held
+    imbalance first (balance_lines).
     """
     _, read = PORTS[resonator]
     prefix = "1" if resonator == "resonator1" else "2"
     supply = SEARCH_VDD_V if vdd_v is None else vdd_v
-    lines = _deck_head(resonator, header, netlist, temp_c, vdd_v, top)
+    lines = _deck_head(resonator, header, netlist, temp_c, vdd_v, top, centred)
     previous = None
     for code in codes:
         for bit, level in enumerate(code_bits(code)):
@@ -193,7 +198,7 @@ def peak_centre_and_q(frequency, response, source="the sweep"):
     return centre, q
 
 
-def _run(deck_text, name, workdir, header, netlist):
+def _run(deck_text, name, workdir, header, netlist, checks=()):
     if not header or not netlist:
         raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
     os.makedirs(workdir, exist_ok=True)
@@ -207,10 +212,74 @@ def _run(deck_text, name, workdir, header, netlist):
     if result.returncode != 0:
         raise TrimError(f"ngspice failed on {deck} (see {name}.log)")
     check_bits(log_path)
+    for check in checks:
+        check(log_path)
     return log_path
 
 
 LATCH_CHECK = ["op", "let bits_apart = abs(v(dout) - v(xdut.doutb))", "echo \"bits_apart = $&bits_apart\""]
+SWITCH = "@m.xdut.{instance}.{device}.msky130_fd_pr__nfet_01v8[id]"
+
+
+def dac_cells(top_path):
+    """Instance name and steered outputs (outp, outn) of every DAC in the top level."""
+    cells = []
+    with open(top_path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) >= 9 and fields[0].lower().startswith("x") and fields[8] == "dac":
+                cells.append((fields[0].lower(), fields[6], fields[7]))
+    if not cells:
+        raise TrimError(f"no dac instance in {top_path}")
+    return cells
+
+
+def balance_lines(top_path):
+    """Sources and control lines that hold each DAC's outputs at half its sink current.
+
+    With the clock held the bit rests, and every DAC sinks its whole current from one
+    side. The running loop toggles the bit, so on average each side carries half of it.
+    After the first operating point each DAC's sink current is read from its two switches
+    and half of the difference is moved across its outputs by a test source. The states
+    then sit where the running loop holds them on average. The lines end with a second
+    operating point and the offset left on each DAC's outputs (check_centred reads both).
+    """
+    sources, control, offsets, saved = [], [], [], []
+    for instance, outp, outn in dac_cells(top_path):
+        sunk_n = SWITCH.format(instance=instance, device="xmsn")
+        sunk_p = SWITCH.format(instance=instance, device="xmsp")
+        sources.append(f"ibal_{instance} xdut.{outp} xdut.{outn} dc 0")
+        # one vector a cell, so a failed read cannot reuse another cell's value
+        control += [f"let half_{instance} = ({sunk_n} - {sunk_p}) / 2",
+                    f"alter ibal_{instance} dc = $&half_{instance}",
+                    f"echo \"balance_{instance} = $&half_{instance}\""]
+        offsets += [f"let offset_{instance} = v(xdut.{outp}) - v(xdut.{outn})",
+                    f"echo \"offset_{instance} = $&offset_{instance}\""]
+        saved += [f"v(xdut.{outp})", f"v(xdut.{outn})"]
+    return sources + [".save " + " ".join(saved)], control + LATCH_CHECK + offsets
+
+
+def check_centred(log_path, top_path):
+    """Every DAC was balanced by a non-zero current and left its outputs within CENTRED_LIMIT_V."""
+    found = {}
+    with open(log_path) as log:
+        for line in log:
+            name, _, value = line.partition(" = ")
+            if name.startswith(("balance_", "offset_")):
+                try:
+                    found[name] = float(value)
+                except ValueError:
+                    raise TrimError(f"unreadable {name} in {log_path}: {value.strip()}")
+    for instance, _, _ in dac_cells(top_path):
+        balance, offset = found.get(f"balance_{instance}"), found.get(f"offset_{instance}")
+        if balance is None or offset is None or not np.isfinite(balance) or not np.isfinite(offset):
+            raise TrimError(f"the centring of {instance} is missing from {log_path}")
+        if balance == 0:
+            raise TrimError(f"{instance} sank no current to balance (see {log_path})")
+        if abs(offset) > CENTRED_LIMIT_V:
+            raise TrimError(f"the outputs of {instance} sit {1e3 * offset:+.1f} mV apart after centring, "
+                            f"over {1e3 * CENTRED_LIMIT_V:.0f} mV (see {log_path})")
+    return found
 
 
 def check_bits(log_path):
@@ -225,11 +294,12 @@ def check_bits(log_path):
                         f"({apart} V apart, see {log_path})")
 
 
-def sweep(resonator, codes, workdir, header=None, netlist=None, temp_c=None, vdd_v=None):
+def sweep(resonator, codes, workdir, header=None, netlist=None, temp_c=None, vdd_v=None, centred=False):
     header = header or os.environ.get("SIGNOFF_HEADER")
     netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
-    text = ac_deck(resonator, header or "", netlist or "", codes, temp_c, vdd_v)
-    _run(text, f"{resonator}_trim", workdir, header, netlist)
+    text = ac_deck(resonator, header or "", netlist or "", codes, temp_c, vdd_v, centred=centred)
+    checks = [lambda log_path: check_centred(log_path, TOP)] if centred else []
+    _run(text, f"{resonator}_trim", workdir, header, netlist, checks)
     return {code: centre_and_q(os.path.join(workdir, f"code{code}.txt")) for code in codes}
 
 

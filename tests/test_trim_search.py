@@ -135,3 +135,77 @@ def test_latch_check_reads_the_operating_point(tmp_path):
         bad.write_text(text)
         with pytest.raises((trim_search.TrimError, ValueError)):
             trim_search.check_bits(str(bad))
+
+
+TOP_TEXT = """.subckt midnotch vdd vss
+xdac1 vdd vss ibg_d1 dout doutb a1p a1n dac iout=36u
+xdac4 vdd vss ibg_d4 dout doutb b2n b2p dac iout=0.0416u
+xcmp vdd vss ibg_cmp clk b2p b2n dout doutb comparator
+.ends midnotch
+"""
+
+
+def test_dac_cells_keep_each_cells_own_output_order(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP_TEXT)
+    assert trim_search.dac_cells(str(top)) == [("xdac1", "a1p", "a1n"), ("xdac4", "b2n", "b2p")]
+    assert [cell[0] for cell in trim_search.dac_cells(trim_search.TOP)] == ["xdac1", "xdac2", "xdac3", "xdac4"]
+
+
+def test_top_without_dacs_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP_TEXT.replace(" dac iout", " dac_other iout"))
+    with pytest.raises(trim_search.TrimError, match="no dac"):
+        trim_search.dac_cells(str(top))
+
+
+def test_balance_moves_half_the_sunk_difference_from_outp_to_outn(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP_TEXT)
+    sources, control = trim_search.balance_lines(str(top))
+    assert sources == ["ibal_xdac1 xdut.a1p xdut.a1n dc 0", "ibal_xdac4 xdut.b2n xdut.b2p dc 0",
+                       ".save v(xdut.a1p) v(xdut.a1n) v(xdut.b2n) v(xdut.b2p)"]
+    switch = trim_search.SWITCH
+    assert (f"let half_xdac4 = ({switch.format(instance='xdac4', device='xmsn')} - "
+            f"{switch.format(instance='xdac4', device='xmsp')}) / 2") in control
+    assert "alter ibal_xdac4 dc = $&half_xdac4" in control
+    # the offsets are read after a second operating point
+    assert control.index("op") > control.index("alter ibal_xdac4 dc = $&half_xdac4")
+    assert control[-1] == "echo \"offset_xdac4 = $&offset_xdac4\""
+
+
+def centring_log(tmp_path, values):
+    log = tmp_path / "centred.log"
+    log.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    return str(log)
+
+
+def test_centring_is_read_back(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP_TEXT)
+    values = {"balance_xdac1": "1.8e-05", "offset_xdac1": "-0.0004", "balance_xdac4": "2.1e-08",
+              "offset_xdac4": "0.0291"}
+    found = trim_search.check_centred(centring_log(tmp_path, values), str(top))
+    assert found["balance_xdac1"] == pytest.approx(1.8e-5)
+    assert found["offset_xdac4"] == pytest.approx(0.0291)
+
+
+@pytest.mark.parametrize("name, value", [("offset_xdac4", "0.0312"), ("offset_xdac1", "-0.0312"),
+                                         ("balance_xdac1", "0"), ("balance_xdac4", "$&half_xdac4"),
+                                         ("offset_xdac1", "nan")])
+def test_uncentred_or_unread_state_fails(tmp_path, name, value):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP_TEXT)
+    values = {"balance_xdac1": "1.8e-05", "offset_xdac1": "0.001", "balance_xdac4": "2.1e-08",
+              "offset_xdac4": "-0.001"}
+    values[name] = value
+    with pytest.raises(trim_search.TrimError):
+        trim_search.check_centred(centring_log(tmp_path, values), str(top))
+
+
+def test_missing_centring_fails(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(TOP_TEXT)
+    log = centring_log(tmp_path, {"balance_xdac1": "1.8e-05", "offset_xdac1": "0.001"})
+    with pytest.raises(trim_search.TrimError, match="xdac4"):
+        trim_search.check_centred(log, str(top))

@@ -88,9 +88,12 @@ def deck(args, models):
               f"iinjc1 0 xdut.{a}p dc 0 ac 0", f"iinjc2 0 xdut.{a}n dc 0 ac 0",
               f"iinjd1 0 xdut.{b}p dc 0 ac 0", f"iinjd2 0 xdut.{b}n dc 0 ac 0"]
     lines += clamp_lines(args.clamp)
+    top = args.top or os.path.join(args.netlist, "midnotch.spice")
+    sources, balance = trim_search.balance_lines(top) if args.centred else ([], [])
+    lines += sources
     lines += [f".save v(xdut.{a}p) v(xdut.{a}n) v(xdut.{b}p) v(xdut.{b}n) v(dout) v(xdut.doutb)",
               ".control", "set wr_singlescale", "set wr_vecnames", "option klu",
-              *trim_search.LATCH_CHECK,
+              *trim_search.LATCH_CHECK, *balance,
               f"echo \"states {a} $&v(xdut.{a}p) $&v(xdut.{a}n) {b} $&v(xdut.{b}p) $&v(xdut.{b}n)\"",
               *probe_lines(args.probe, instance, models)]
 
@@ -164,6 +167,8 @@ def main():
     parser.add_argument("--netlist", default=os.path.join(ROOT, "netlist"), help="folder of the cell netlists")
     parser.add_argument("--cell", help="the resonator's own netlist in place of the folder's, such as an extracted one")
     parser.add_argument("--top", help="top level in place of the folder's midnotch.spice")
+    parser.add_argument("--centred", action="store_true",
+                        help="each DAC's held imbalance taken back, as in the running loop")
     parser.add_argument("--common-mode", action="store_true", help="also print the 4 by 4 paths to common mode")
     parser.add_argument("--probe", nargs="*", default=[], help="schematic MOSFETs whose operating point to print")
     parser.add_argument("--clamp", nargs="*", default=[], help="diagnostic common-mode clamp on these states")
@@ -174,7 +179,7 @@ def main():
     args.top = args.top and os.path.abspath(args.top)
 
     workdir = os.path.join(args.out, f"{args.resonator}_{args.process}_{args.temp:g}_{args.vdd:g}"
-                                     f"_c{args.code1}_{args.code2}")
+                                     f"_c{args.code1}_{args.code2}{'_centred' if args.centred else ''}")
     os.makedirs(workdir, exist_ok=True)
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("\n".join(SPICEINIT) + "\n")

@@ -27,7 +27,7 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. Each names its run in the last column. "Final benches" are `signoff sim` runs of the modulator, loop, resonator2, stability and startup benches on this release's netlists (2026-12-20), "pre-run" is a whole `signoff run signoff/midnotch.toml` of commit 547df3b (resonator1 and its loop retune as released, before the start-up bypass and the 5% larger resonator2 capacitors), and CI is `bash .ci/run`. Noise is an ngspice `.noise` estimate with the loop open.
+The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. Each names its run in the last column. "Ends run" is `signoff sim signoff/midnotch.toml resonator1 resonator2 --at temp=-40,85 --at vdd=1.62,1.98` of 2026-12-21, "final benches" are `signoff sim` runs of the modulator, loop, resonator2, stability and startup benches on this release's netlists (2026-12-20), "pre-run" is a whole `signoff run signoff/midnotch.toml` of commit 547df3b (resonator1 and its loop retune as released, before the start-up bypass and the 5% larger resonator2 capacitors), and CI is `bash .ci/run`. Noise is an ngspice `.noise` estimate with the loop open.
 
 | Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status | Run |
 |---|---|---|---|---|---|
@@ -41,9 +41,13 @@ The figures below come from the transistor schematics, with resonator1 simulated
 | pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.215 to 0.621 | 0.621% (sample 8) | met | final benches |
 | trim_resonator1, centre over T and V | 1.5% max | 1.02% at 27 C, 1.8 V | 11.19% (ss, -40 C, 1.62 V) | pending | pre-run |
 | trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.59% (ff, 85 C, 1.62 V) | pending | final benches |
-| q_resonator1, signed, extracted | 25 min | +157.1 (code 16) | +73.5 (ff, code 29) | met | pre-run, and `signoff run signoff/resonator1.toml` |
+| q_resonator1, signed, extracted | 25 min | +157.1 (code 16) | +73.5 (ff, code 29) | met at the three corners, failing at the supply and temperature ends (next two rows) | pre-run, and `signoff run signoff/resonator1.toml` |
+| q_resonator1_ends (own row), bit held, at -40 and 85 C, 1.62 and 1.98 V | 25 min | | 13.46 (ff, 85 C, 1.62 V) | pending | ends run |
+| q_resonator1_centred (own row), states centred, same points | 25 min | | -257 (ss, -40 C, 1.62 V), 14.05 (ff, 85 C, 1.62 V) | pending | ends run |
 | q_resonator1_mismatch (own row) | positive, 8 seeds | 144.9 to 215.3 | | met | CI run of fbe6e15 |
 | q_resonator2, signed | 25 min | +101.8 (code 16) | +78.6 (ff, code 31) | met | final benches |
+| q_resonator2_ends (own row), bit held, same points | 25 min | | 47.32 (ff, 85 C, 1.62 V) | met | ends run |
+| q_resonator2_centred (own row), states centred, same points | 25 min | | 56.4 (ss, 85 C, 1.98 V) | met | ends run |
 | q_resonator2_mismatch (own row) | positive, 8 seeds | 82.6 to 114.2 | | met | CI run of fbe6e15 |
 | stability, phase margin | 45 deg min | 54.5 deg | 54.1 deg (ff, resonator1's a1 loop at code 0) | met | final benches |
 | startup_time, DAC cells included | 20 us max | 7.87 us | 9.51 us (ss, dac1, 10 us ramp) | met | final benches |
