@@ -175,3 +175,8 @@ Where the covering part is not built yet, the row says so and the part stands in
      - medium
      - Budget the tone run's mean current.
      - ``modulator`` bench ``power_mw``.
+   * - Q1
+     - resonator1's Q fell to 13.5 at ff, 85 C, 1.62 V (gm_input's fold cascodes in triode) and -257 at ss, -40 C, 1.62 V, states centred.
+     - high
+     - gm_input headroom, class-AB at l = 5, wider b1 loads.
+     - ``q_resonator1_ends``, ``q_resonator1_centred``.

@@ -16,10 +16,10 @@ Mbsink   n  28    4    4  pbias  ibg   vss
 Mbdiode  p  3.5   2    2  pbias  pbias vdd
 Mbsource p  3.5   2    2  vcn    pbias vdd
 Mvcn     n  0.59  4    1  vcn    vcn   vss
-Mabp     n  22    5.5  8  a1p    b1p   vss
-Mabn     n  22    5.5  8  a1n    b1n   vss
-Mabrp    n  5.5   5.5  2  pga    b1p   vss
-Mabrn    n  5.5   5.5  2  pga    b1n   vss
+Mabp     n  20    5    8  a1p    b1p   vss
+Mabn     n  20    5    8  a1n    b1n   vss
+Mabrp    n  5     5    2  pga    b1p   vss
+Mabrn    n  5     5    2  pga    b1n   vss
 Mlda     p  14    2    4  pga    pga   vdd
 Mlap     p  28    2    8  a1p    pga   vdd
 Mlan     p  28    2    8  a1n    pga   vdd
@@ -39,9 +39,9 @@ Mbcn     n  4     0.5  2  b1p    vcn   xbp
 Mbarp    n  0.83  2    1  xbr    a1p   vss
 Mbarn    n  0.83  2    1  xbr    a1n   vss
 Mbcr     n  4     0.5  2  pgb    vcn   xbr
-Mldb     p  9     4    4  pgb    pgb   vdd
-Mlbp     p  9     4    4  b1p    pgb   vdd
-Mlbn     p  9     4    4  b1n    pgb   vdd
+Mldb     p  13.5  4    4  pgb    pgb   vdd
+Mlbp     p  13.5  4    4  b1p    pgb   vdd
+Mlbn     p  13.5  4    4  b1n    pgb   vdd
 Mfixb    n  11.2  4    4  pgb    ibg   vss
 Mcbp     l  0.84  8    2  pcmb   b1p   cmb1p
 Mcrbp    l  0.84  8    2  vdd    icg   cmb1p
@@ -109,8 +109,8 @@ FIXED = """
 Ca    a1p  a1n  45.17  16
 Cgap  a1p  vss  49.93  16
 Cgan  a1n  vss  49.93  16
-Cgbp  b1p  vss  16.52  8
-Cgbn  b1n  vss  16.52  8
+Cgbp  b1p  vss  18.10  8
+Cgbn  b1n  vss  18.10  8
 """
 # columns of the two arrays, left to right, each mirrored about its centre
 A1_ARRAY = ["Cgap", "Cgan", "Ca", "Ca", "Cgan", "Cgap"]

@@ -12,26 +12,26 @@ XRB1 nb1 vss vss sky130_fd_pr__res_high_po w=1 l=91.05
 * matches XRB0
 
 * pmos reference and cascode bias
-XRP0 vdd sp0 vss sky130_fd_pr__res_high_po w=1 l=152.5
-* 50k, 0.25 V at 5 uA
-XMP0 dp0 pgate sp0 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-* 1.33 uA/um, gm/ID 10 at L=0.5: build/gmid/pfet_01v8_lvt.csv, unit of every pmos source
-XMP1 pgate pbias dp0 dp0 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XRP0 vdd sp0 vss sky130_fd_pr__res_high_po w=1 l=103.34
+* 34k, 0.17 V at 5 uA; the drop grows by a third at ff and 85 C, where the fold cascodes need the room
+XMP0 dp0 pgate sp0 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 0.67 uA/um, gm/ID 12 at L=0.5: build/gmid/pfet_01v8_lvt.csv, unit of every pmos source, wide for a low vdsat at ff and 85 C
+XMP1 pgate pbias dp0 dp0 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * unit cascode, body on its own source like the fold cascodes so their Vsg match
-XRC0 pgate pbias vss sky130_fd_pr__res_high_po w=1 l=121.8
-* 40k, 0.2 V sets Vsd of every pmos source
+XRC0 pgate pbias vss sky130_fd_pr__res_high_po w=1 l=91.04
+* 30k, 0.15 V sets Vsd of every pmos source
 
 * nmos cascode bias
-XRP3 vdd sp3 vss sky130_fd_pr__res_high_po w=1 l=152.5
+XRP3 vdd sp3 vss sky130_fd_pr__res_high_po w=1 l=103.34
 * matches XRP0
-XMP6 cp3 pgate sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XMP6 cp3 pgate sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * unit source, 5 uA
-XMP7 ncas pbias cp3 cp3 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XMP7 ncas pbias cp3 cp3 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * unit cascode
 XMC0 ncas ncas nz vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2.5 uA/um, gm/ID 14 at L=0.5: build/gmid/nfet_01v8.csv, unit of the output cascodes
-XRZ nz vss vss sky130_fd_pr__res_high_po w=1 l=183.3
-* 60k, 0.3 V, so the output sinks keep 0.15 V across them
+XRZ nz vss vss sky130_fd_pr__res_high_po w=1 l=213.97
+* 70k, 0.35 V, so the output sinks keep 0.2 V across them
 
 * input pair
 XM1 f1 vinp s1 vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9
@@ -52,50 +52,50 @@ XRN2 n2 vss vss sky130_fd_pr__res_high_po w=1 l=10.36
 * matches XRN1
 
 * fold sources
-XRP1 vdd sp1 vss sky130_fd_pr__res_high_po w=1 l=10.67
-* 3.85k, 0.25 V
-XRP2 vdd sp2 vss sky130_fd_pr__res_high_po w=1 l=10.67
+XRP1 vdd sp1 vss sky130_fd_pr__res_high_po w=1 l=6.89
+* 2.6k, 0.17 V
+XRP2 vdd sp2 vss sky130_fd_pr__res_high_po w=1 l=6.89
 * matches XRP1
 * 13 units of XMP0 a side, 65 uA, drawn as separate devices because the models shift the current per finger with nf
-XMP2_0 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_1 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_2 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_3 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_4 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_5 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_6 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_7 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_8 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_9 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_10 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_11 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP2_12 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_0 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_1 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_2 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_3 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_4 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_5 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_6 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_7 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_8 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_9 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_10 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_11 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP3_12 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XMP2_0 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_1 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_2 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_3 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_4 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_5 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_6 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_7 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_8 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_9 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_10 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_11 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP2_12 f1 pgate sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_0 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_1 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_2 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_3 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_4 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_5 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_6 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_7 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_8 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_9 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_10 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_11 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP3_12 f2 pgate sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * fold cascodes
 * 5 units of XMP1 a side, 25 uA at rest
-XMP4_0 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP4_1 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP4_2 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP4_3 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP4_4 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP5_0 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP5_1 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP5_2 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP5_3 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
-XMP5_4 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=3.75 l=0.5 nf=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
+XMP4_0 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP4_1 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP4_2 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP4_3 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP4_4 outn pbias f1 f1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP5_0 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP5_1 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP5_2 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP5_3 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMP5_4 outp pbias f2 f2 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * output sinks
 XMN3 outn ncas c1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=13.7 ps=13.7

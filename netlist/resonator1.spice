@@ -30,13 +30,13 @@ XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 
 
 * b1 to a1, class AB
 * Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
-* l=5.5 is a Q setting. The stage's own lag (about 1.3% at 2.5 MHz) offsets most of the a1 and b1
-* loss, which leaves 1/Q near 0.8% at typical (budget in the resonator notes).
-XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=8 ad=3.589 as=3.589 pd=27.36 ps=27.36 $ 45 uA at 2.0 uA/um, gm/ID 6.2 at l=5.5, about 280 uS: nfet_01v8.csv
-XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=22 l=5.5 nf=8 ad=3.589 as=3.589 pd=27.36 ps=27.36 $ matches Mabp
+* l=5 is a Q setting. The stage's own lag offsets most of the a1 and b1 loss. At ss and -40 C, where
+* the loss is least, it leaves 1/Q near 0.2% with the states centred (budget in the resonator notes).
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=8 ad=3.263 as=3.263 pd=25.11 ps=25.11 $ 45 uA at 2.25 uA/um, gm/ID 6.2 at l=5, about 280 uS: nfet_01v8.csv
+XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=8 ad=3.263 as=3.263 pd=25.11 ps=25.11 $ matches Mabp
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
-XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=2 ad=1.196 as=1.196 pd=9.12 ps=9.12 $ one quarter of Mabp
-XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=5.5 nf=2 ad=1.196 as=1.196 pd=9.12 ps=9.12 $ one quarter of Mabn
+XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2 ad=1.088 as=1.088 pd=8.37 ps=8.37 $ one quarter of Mabp
+XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2 ad=1.088 as=1.088 pd=8.37 ps=8.37 $ one quarter of Mabn
 
 * a1 loads
 XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=4 ad=2.537 as=2.537 pd=18.95 ps=18.95 $ half a load, 20 uA at 1.44 uA/um: pfet_01v8_lvt.csv
@@ -64,9 +64,11 @@ XMbarn xbr a1n vss vss sky130_fd_pr__nfet_01v8 w=0.83 l=2 nf=1 ad=0.241 as=0.241
 XMbcr pgb vcn xbr vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ same density as Mbcp, so replica and pair see one drain voltage
 
 * b1 loads
-XMldb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=1.631 as=1.631 pd=12.7 ps=12.7 $ same as a load, 0.7 uA/um at l=4: pfet_01v8_lvt.csv
-XMlbp b1p pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=1.631 as=1.631 pd=12.7 ps=12.7 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
-XMlbn b1n pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=4 nf=4 ad=1.631 as=1.631 pd=12.7 ps=12.7 $ 6.3 uA at 0.7 uA/um, gm/gds 290: pfet_01v8_lvt.csv
+XMldb pgb pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=4 nf=4 ad=2.447 as=2.447 pd=18.33 ps=18.33 $ same as a load: pfet_01v8_lvt.csv
+* The loads carry twice their typical current at ff and 85 C, where 1.62 V leaves them about 0.7 V.
+* They are wide so that their vdsat stays well inside it, since their gds is most of the b1 loss there.
+XMlbp b1p pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=4 nf=4 ad=2.447 as=2.447 pd=18.33 ps=18.33 $ 6.3 uA at 0.47 uA/um, gm/ID 6.7, gm/gds 310: pfet_01v8_lvt.csv
+XMlbn b1n pgb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=4 nf=4 ad=2.447 as=2.447 pd=18.33 ps=18.33 $ 6.3 uA at 0.47 uA/um, gm/ID 6.7, gm/gds 310: pfet_01v8_lvt.csv
 XMfixb pgb ibg vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=4 nf=4 ad=2.03 as=2.03 pd=15.45 ps=15.45 $ 2 uA, balances Minjb
 
 * b1 common-mode loop
@@ -158,7 +160,7 @@ XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=45.17 l=45.17 $ 4.11 pF floating, 13.6 
 XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 * The b1 share leaves room for the drawn b1 wiring and the narrower drawn fingers, so the
-* extracted block trims at codes 6, 16 and 29 (ss, tt, ff). The schematic alone trims four codes higher.
-XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 $ 0.55 pF, with the l=5.5 gates and 0.25 pF of drawn wiring 1.85 pF per side at code 0
-XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=16.52 l=16.52 $ matches Cgbp
+* extracted block trims at codes 6, 17 and 30 (ss, tt, ff). The schematic alone trims four codes higher.
+XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ 0.66 pF, with the l=5 gates and 0.25 pF of drawn wiring about 1.85 pF per side at code 0
+XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ matches Cgbp
 .ends resonator1

@@ -27,37 +27,37 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. Each names its run in the last column. "Ends run" is `signoff sim signoff/midnotch.toml resonator1 resonator2 --at temp=-40,85 --at vdd=1.62,1.98` of 2026-12-21, "final benches" are `signoff sim` runs of the modulator, loop, resonator2, stability and startup benches on this release's netlists (2026-12-20), "pre-run" is a whole `signoff run signoff/midnotch.toml` of commit 547df3b (resonator1 and its loop retune as released, before the start-up bypass and the 5% larger resonator2 capacitors), and CI is `bash .ci/run`. Noise is an ngspice `.noise` estimate with the loop open.
+The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. They are from the release run, a whole `signoff run signoff/midnotch.toml` of this release's netlists (2026-12-21), and `signoff run signoff/resonator1.toml` for the drawn block. Noise is an ngspice `.noise` estimate with the loop open.
 
-| Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status | Run |
-|---|---|---|---|---|---|
-| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.096 dB | | met | final benches |
-| tone_corners | 1.0 dB max | 0.096 dB | 0.73 dB (ff, 85 C, 1.98 V) | met | final benches |
-| swing_typical, largest state | 0.6 V max | 0.476 V | | met | final benches |
-| swing_corners | 0.6 V max | 0.476 V | 0.656 V (ff) | pending | final benches |
-| power | 1.0 mW max | 0.869 mW | | met | final benches |
-| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 314.2 (27 C, pre-run), 328.5 (85 C, CI run of fbe6e15) | 504.8 (ss, -40 C run) | pending | CI run of fbe6e15 |
-| pulse_response | 1.0% max | 0.216% | typical only | met | final benches |
-| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.215 to 0.621 | 0.621% (sample 8) | met | final benches |
-| trim_resonator1, centre over T and V | 1.5% max | 1.02% at 27 C, 1.8 V | 11.19% (ss, -40 C, 1.62 V) | pending | pre-run |
-| trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.59% (ff, 85 C, 1.62 V) | pending | final benches |
-| q_resonator1, signed, extracted | 25 min | +157.1 (code 16) | +73.5 (ff, code 29) | met at the three corners, failing at the supply and temperature ends (next two rows) | pre-run, and `signoff run signoff/resonator1.toml` |
-| q_resonator1_ends (own row), bit held, at -40 and 85 C, 1.62 and 1.98 V | 25 min | | 13.46 (ff, 85 C, 1.62 V) | pending | ends run |
-| q_resonator1_centred (own row), states centred, same points | 25 min | | -257 (ss, -40 C, 1.62 V), 14.05 (ff, 85 C, 1.62 V) | pending | ends run |
-| q_resonator1_mismatch (own row) | positive, 8 seeds | 144.9 to 215.3 | | met | CI run of fbe6e15 |
-| q_resonator2, signed | 25 min | +101.8 (code 16) | +78.6 (ff, code 31) | met | final benches |
-| q_resonator2_ends (own row), bit held, same points | 25 min | | 47.32 (ff, 85 C, 1.62 V) | met | ends run |
-| q_resonator2_centred (own row), states centred, same points | 25 min | | 56.4 (ss, 85 C, 1.98 V) | met | ends run |
-| q_resonator2_mismatch (own row) | positive, 8 seeds | 82.6 to 114.2 | | met | CI run of fbe6e15 |
-| stability, phase margin | 45 deg min | 54.5 deg | 54.1 deg (ff, resonator1's a1 loop at code 0) | met | final benches |
-| startup_time, DAC cells included | 20 us max | 7.87 us | 9.51 us (ss, dac1, 10 us ramp) | met | final benches |
-| startup_state | 0.98 to 1.02 | 0.99994 | 0.99994 | met | final benches |
-| sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built | |
-| logic_bench, logic_reset, flow_* | | | | logic not built | |
+| Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status |
+|---|---|---|---|---|
+| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.137 dB | | met |
+| tone_corners | 1.0 dB max | 0.137 dB | 0.554 dB (ff, 85 C, 1.98 V) | met |
+| swing_typical, largest state | 0.6 V max | 0.486 V | | met |
+| swing_corners | 0.6 V max | 0.486 V | 0.568 V (ss, -40 C, 1.62 V) | met |
+| power | 1.0 mW max | 0.871 mW | | met |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 321.2 (27 C), 343.8 (85 C) | 517.2 (ss, -40 C run) | pending |
+| pulse_response | 1.0% max | 0.411% | typical only | met |
+| pulse_response_mismatch (own row) | 1.0% max, 8 seeds | 0.184 to 0.695% | 0.695% (sample 6) | met |
+| trim_resonator1, centre over T and V | 1.5% max | 1.04% at 27 C, 1.8 V | 11.63% (ss, -40 C, 1.62 V) | pending |
+| trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.57% (ff, 85 C, 1.62 V) | pending |
+| q_resonator1, signed, extracted | 25 min | +113.6 (code 17) | +69.1 (ff, code 30) | met |
+| q_resonator1_ends (own row), bit held, at -40 and 85 C, 1.62 and 1.98 V | 25 min | | +29.9 (ff, 85 C, 1.62 V) | met |
+| q_resonator1_centred (own row), states centred, same points | 25 min | | +31.7 (ff, 85 C, 1.62 V) | met |
+| q_resonator1_mismatch (own row) | positive, 8 seeds | 103.4 to 124.8 | | met |
+| q_resonator2, signed | 25 min | +101.8 (code 16) | +77.8 (ff, code 30) | met |
+| q_resonator2_ends (own row), bit held, same points | 25 min | | +47.2 (ff, 85 C, 1.62 V) | met |
+| q_resonator2_centred (own row), states centred, same points | 25 min | | +56.4 (ss, 85 C, 1.98 V) | met |
+| q_resonator2_mismatch (own row) | positive, 8 seeds | 82.0 to 112.9 | | met |
+| stability, phase margin | 45 deg min | 52.8 deg | 51.3 deg (ff, resonator1's a1 loop at code 0) | met |
+| startup_time, DAC cells included | 20 us max | 7.87 us | 9.51 us (ss, dac1, 10 us ramp) | met |
+| startup_state | 0.98 to 1.02 | 0.99994 | 0.99994 | met |
+| sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built |
+| logic_bench, logic_reset, flow_* | | | | logic not built |
 
-The centre of both resonators still moves with supply more than with temperature: resonator1 moves 5.7% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). Q at points of the trim rows that no Q row judges still falls low where gm_input's outputs leave saturation (resonator1 13.5 at ff, 85 C, 1.62 V, pre-run). The six crossed corners of `make crossed` were last run on commit 8a08217 and are recorded in doc/notes/crossed_corners.md and the integration notes.
+The centre of both resonators still moves with supply more than with temperature: resonator1 moves 5.9% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). Q is judged at the trim rows' supply and temperature ends as well, once with the bit held as the clock leaves it and once with each DAC's held current balanced, where the running loop holds the states on average. resonator1's Q is lowest at ff, 85 C, 1.62 V, where the supply leaves gm_input's fold cascodes and the b1 loads the least room. The six crossed corners of `make crossed` were last run on commit 8a08217 and are recorded in doc/notes/crossed_corners.md and the integration notes.
 
-resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic, which carries the layout's finger counts. b1's fixed capacitors leave room for the drawn wiring, so the extracted block trims at codes 6, 16 and 29 (ss, tt, ff), and the modulator's configuration simulates the extracted netlist.
+resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic, which carries the layout's finger counts. b1's fixed capacitors leave room for the drawn wiring, so the extracted block trims at codes 6, 17 and 30 (ss, tt, ff), and the modulator's configuration simulates the extracted netlist.
 
 Why each pending row misses is written in `signoff/pending` and in the block notes under `doc/notes/`. The revised first stage that the noise row needs was planned and reviewed before it was built. The review (rows F1 to F9 of the design review table) showed that the plan cannot meet the noise row within the power row with this kit's NMOS noise, so the first stage is still the first circuit's.
 

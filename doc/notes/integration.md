@@ -132,3 +132,5 @@ With the reworked resonators, the finger-per-unit DAC arrays and the comparator'
 With the extracted resonator1 in every bench, the loop bench at tt read a pulse error of 0.748%, with ratio errors of +12.7% (dac2), +6.6% (dac3), +4.5% (dac4) and +1.7% (direct). b1 now holds less capacitance at the trimmed code (2.62 pF measured by the bench), so dac2's coefficient rose the most. `design/retune_loop.py` on that run asked for dac2 at 0.158 uA, dac3 at 2.612 uA, dac4 at 0.0416 uA and 0.983 of the direct path. dac3 took 21 units of 0.125 uA (2.625 uA) and the divider's middle resistor went from 7.1 to 7.0 kohm (l = 20.24 um). The next loop bench run at tt read 0.216%, with ratio errors of -1.5% (dac2), +1.8% (dac3), -1.8% (dac4) and +0.7% (direct) (loop bench, resonator1 extracted, the rest schematic, 2026-12-20).
 
 The modulator bench on the release netlists (resonator1 extracted, 2026-12-20) read a tone error of 0.096, 0.496 and 0.732 dB and a largest state of 0.476, 0.514 and 0.656 V at tt, ss and ff, with the codes 16 and 16, 6 and 2, 29 and 31. The ss figures are back inside both rows (1.26 dB and 0.628 V in the CI run of f9f9f4f), and ff's swing is now over the 0.6 V row, with the supply drawing 1.41 mW during that run against 0.87 mW at tt, which points at overload episodes rather than a steady larger state. At ff resonator2 sits at code 31, chosen by the joint rule 1.3% below fs/4, and the loop was retuned at tt only. Which of these sets the ff swing has not been run apart.
+
+After the Q repair at 85 C and 1.62 V (gm_input's headroom, the class-AB stage at l = 5, wider b1 loads; resonator and gm_input notes) the release run read a tone error of 0.137, 0.331 and 0.554 dB and a largest state of 0.486, 0.568 and 0.539 V at tt, ss and ff, with the codes 17 and 16, 6 and 2, 30 and 30, and 0.871 mW at tt (`signoff run signoff/midnotch.toml`, 2026-12-21). Every swing is inside the 0.6 V row again. The loop bench read a pulse error of 0.411% at tt without a retune.

@@ -52,6 +52,8 @@ The routes tried so far trade noise against the 1.0 mW power row, and none comes
 
 The extracted resonator1 with its smaller b1 capacitors (layout notes, Q flips and the ladder runs out) made it worse. The noise bench read 314.2 nV/rtHz at tt (328.4 at 85 C) and 504.7 at ss, -40 C (380.8 at 85 C) in a `signoff run` of commit 547df3b, against 291.5, 321.9, 339.6 and 349.8 in the CI run of f9f9f4f. b1's share of the input noise goes as Ca/Cb, and b1 now carries 0.67 pF less a side, which fits the direction, but the change also brought the drawn block, its finger models and the loop retune, and no run has split them. Raising the a1-to-b1 stage's gm instead of cutting Cb would recentre the block without that cost, at a few microwatts and a new layout of that pair.
 
+The Q repair at 85 C and 1.62 V (resonator notes) raised the figures again, to 343.8 nV/rtHz at tt (85 C run), 517.2 at ss (-40 C run) and 313.0 at ff (release run of 2026-12-21, `signoff run signoff/midnotch.toml`), 2.5% to 4.7% above the runs before it. gm_input alone went from 67 to 72 nV/rtHz at tt with its smaller fold degeneration (gm_input notes), and the b1 loads are 1.5 times wider at the same current. No per-device table was run to split the rest.
+
 ## Per-device table
 
 <!-- noise-table: begin -->

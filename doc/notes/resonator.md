@@ -12,34 +12,34 @@ resonator1's Q is the small difference of three terms, each near 1.5% to 2% of t
 
     1/Q = loss_a + loss_b - lag
 
-loss_a and loss_b are the real parts of the a1 and b1 node admittances over their imaginary parts (every output conductance on the node, the loads of the next stages and the ladder switches included), and lag is the phase of the product of the two transadmittances, b1 to a1 and a1 to b1, away from -180 degrees. `bench/dev/res_budget.py` measures all three inside the loaded modulator for either resonator, with the bit held as in the resonator bench. It injects a differential current at each state in turn, inverts the 2 by 2 impedance matrix at the centre and prints the terms, and with `--common-mode` it adds a common-mode current at each state and prints the 4 by 4 paths. The sum agrees with the pole found from the matrix.
+loss_a and loss_b are the real parts of the a1 and b1 node admittances over their imaginary parts (every output conductance on the node, the loads of the next stages and the ladder switches included), and lag is the phase of the product of the two transadmittances, b1 to a1 and a1 to b1, away from -180 degrees. `bench/dev/res_budget.py` measures all three inside the loaded modulator for either resonator, with the bit held as in the resonator bench, or with `--centred` after the DAC currents have been balanced as in the bench's centred reading. It injects a differential current at each state in turn, inverts the 2 by 2 impedance matrix at the centre and prints the terms, and with `--common-mode` it adds a common-mode current at each state and prints the 4 by 4 paths. The sum agrees with the pole found from the matrix.
 
 The tables in these notes were read with two earlier decks, one for each resonator, which ran ngspice without the sign-off's compatibility settings (`ngbehavior=hsa`). The joined deck takes them. At tt, 27 C, codes 16 and 16 on the present schematics the difference is large enough to matter: resonator2 reads Q = 115.6 with them and 83.7 without (the resonator2 bench read 103.1), and resonator1 2.838 MHz and Q = 228 against 2.769 MHz and 172 (dev deck runs of 2026-12-20).
 
-The a1 loss is the largest term and comes about half from resonator1 (the class-AB pair and the PMOS loads, l = 2) and half from gm_input's folded-cascode outputs and dac1. It rises at 85 C, mostly through gm_input's fold cascodes (l = 0.5), whose output conductance triples from -40 C to 85 C. The lag comes mostly from the b1-to-a1 stage, a transcapacitance lag that grows with L squared, so the length of Mabp (l = 5.5) is the Q setting. That stage runs in strong inversion, so its lag moves little with temperature. The a1-to-b1 pair (l = 2, moderate inversion) lags 0.2% to 0.3%, more when cold.
+The a1 loss is the largest term and comes about half from resonator1 (the class-AB pair and the PMOS loads, l = 2) and half from gm_input's folded-cascode outputs and dac1. It rises at 85 C, mostly through gm_input's fold cascodes (l = 0.5), whose output conductance triples from -40 C to 85 C, and most of all at 85 C and 1.62 V, where the resonator law's currents are at their largest and the supply leaves the least room. The b1 loss there comes mostly from the b1 loads. The lag comes mostly from the b1-to-a1 stage, a transcapacitance lag that grows with L squared, so the length of Mabp (l = 5) is the Q setting. That stage runs in strong inversion, so its lag moves little with temperature. The a1-to-b1 pair (l = 2, moderate inversion) lags 0.2% to 0.4%, more when cold.
 
-| Point (code) | loss_a | loss_b | lag | 1/Q | Q, phase slope |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.8 V (15) | 1.95% | 0.32% | 1.49% | 0.78% | 112 |
-| tt, -40 C, 1.62 V (15) | 1.91% | 0.24% | 1.64% | 0.51% | 150 |
-| tt, 85 C, 1.62 V (15) | 3.25% | 0.54% | 1.47% | 2.31% | 42 |
-| tt, 85 C, 1.98 V (15) | 1.94% | 0.38% | 1.50% | 0.82% | 107 |
-| ss, 27 C, 1.8 V (2) | 1.82% | 0.28% | 1.52% | 0.59% | 137 |
-| ss, -40 C, 1.62 V (2) | 1.91% | 0.21% | 1.80% | 0.32% | 192 |
-| ss, -40 C, 1.98 V (2) | 2.06% | 0.22% | 1.73% | 0.56% | 139 |
-| ss, 85 C, 1.62 V (2) | 2.26% | 0.40% | 1.59% | 1.07% | 85 |
-| ss, 85 C, 1.98 V (2) | 1.75% | 0.33% | 1.63% | 0.45% | 161 |
-| ff, 27 C, 1.8 V (29) | 2.15% | 0.36% | 1.35% | 1.16% | 80 |
-| ff, -40 C, 1.62 V (29) | 1.97% | 0.27% | 1.48% | 0.76% | 114 |
-| ff, -40 C, 1.98 V (29) | 2.04% | 0.25% | 1.47% | 0.82% | 107 |
-| ff, 85 C, 1.62 V (29) | 6.18% | 0.99% | 1.29% | 5.87% | 17 |
-| ff, 85 C, 1.98 V (29) | 2.29% | 0.46% | 1.35% | 1.40% | 68 |
+The loss spreads far more over the corners than the lag. It is least at ss, -40 C, 1.62 V and largest at ff, 85 C, 1.62 V, where gm_input's and the loads' headroom runs out, while the lag moves by about 0.4%. The lag is therefore set to leave a small positive 1/Q at the cold end, where the states sit centred (the running loop holds them there on average), and the headroom of every device on a1 and b1 at 1.62 V and 85 C sets how low Q falls at the hot end.
 
-The figures are from the budget deck with the 27 C code of each process (2026-12-20). Away from 85 C at 1.62 V, 1/Q spans 0.32% to 1.40%, against a window of about 0.3% to 1.25% that keeps Q between 80 and a few hundred, and the design sits near its middle. The cold points keep a positive margin, and ff at 85 C, 1.98 V falls short of 80. At 85 C and 1.62 V gm_input's fold cascodes leave saturation and the a1 loss jumps (tt 42, ss 85, ff 17). The old resonator1 read the same there (42 at tt, 19 at ff), so those points need more headroom at gm_input's outputs, not a different phase budget in resonator1.
+| Point (code) | loss_a | loss_b | lag | 1/Q | Q, phase slope | 1/Q, states centred | Q, states centred |
+|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.8 V (17) | 1.80% | 0.36% | 1.40% | 0.76% | 122 | 0.72% | 128 |
+| tt, -40 C, 1.62 V (17) | 1.79% | 0.28% | 1.45% | 0.62% | 146 | 0.44% | 188 |
+| tt, 85 C, 1.62 V (17) | 2.24% | 0.71% | 1.38% | 1.57% | 63 | 1.46% | 67 |
+| tt, 85 C, 1.98 V (17) | 1.83% | 0.44% | 1.41% | 0.86% | 109 | 0.86% | 110 |
+| ss, 27 C, 1.8 V (6) | 1.68% | 0.31% | 1.51% | 0.47% | 180 | 0.39% | 204 |
+| ss, -40 C, 1.62 V (6) | 1.79% | 0.25% | 1.63% | 0.41% | 198 | 0.20% | 301 |
+| ss, -40 C, 1.98 V (6) | 1.90% | 0.24% | 1.70% | 0.44% | 190 | 0.42% | 195 |
+| ss, 85 C, 1.62 V (6) | 1.86% | 0.53% | 1.53% | 0.86% | 109 | 0.77% | 121 |
+| ss, 85 C, 1.98 V (6) | 1.67% | 0.37% | 1.56% | 0.48% | 176 | 0.47% | 179 |
+| ff, 27 C, 1.8 V (30) | 1.94% | 0.43% | 1.24% | 1.13% | 85 | 1.11% | 87 |
+| ff, -40 C, 1.62 V (30) | 1.81% | 0.32% | 1.28% | 0.85% | 111 | 0.74% | 126 |
+| ff, -40 C, 1.98 V (30) | 1.90% | 0.28% | 1.35% | 0.83% | 114 | 0.85% | 110 |
+| ff, 85 C, 1.62 V (30) | 3.32% | 1.16% | 1.17% | 3.32% | 30 | 3.12% | 32 |
+| ff, 85 C, 1.98 V (30) | 2.05% | 0.56% | 1.23% | 1.38% | 71 | 1.37% | 71 |
 
-Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator bench read Q = 114.7 (code 15) without mismatch and 94.1 to 121.3 (codes 10 to 16) in seven of its eight samples (2026-12-20). Sample 8 gave no value because the trim deck's operating point at code 0 left the comparator's latch at its balance point (the latch power-up item of the integration notes). The budget deck with the same draw (seed 8) found a valid operating point and read Q = 112.8 at code 14.
+The figures are from the budget deck on the extracted resonator1 of the release netlists, with the 27 C codes that the resonator1 bench chose for each process (2026-12-21). The loss and lag columns are those with the bit held. 1/Q stays between 0.20% and 1.6% away from ff at 85 C and 1.62 V, where it reaches 3.3% (Q 30). The smallest margin is ss at -40 C and 1.62 V with the states centred, 0.20%, and the held bit adds loss there (0.41%), because the class-AB devices then run at unequal currents.
 
-The noise bench at tt read 290.6 nV/rtHz at 27 C and 313.0 at 85 C after this change, against 340.5 and 344.4 before (2026-12-20). The per-device table was not rerun, so the share of each change in that drop is not known.
+Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator1 bench reads Q = 113.6 (code 17) without mismatch and 103.4 to 124.8 (codes 13 to 18) over the eight samples (`signoff run signoff/midnotch.toml`, 2026-12-21).
 
 Note that the resonator bench reads Q from the phase slope over five points 0.15% apart, which cannot resolve a pole narrower than about 0.3%. The old circuit read +290 at tt, 27 C, while the pole from the matrix had Q near 1900 (1/Q = 0.05%). Figures above about 200 are therefore lower bounds, and only the budget shows how close to zero the net phase sits.
 
@@ -67,7 +67,11 @@ Note that the resonator bench reads Q from the phase slope over five points 0.15
 
 With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at every temperature. The a1-to-b1 pair at l = 3.5 raised tt to 94 (27 C) and 124 (-40 C), but its moderate-inversion lag grows when cold, so ss at -40 C read 224 and ff at 85 C 63. The lag was moved to the b1-to-a1 stage, which runs in strong inversion. With Mabp at l = 6 ff at 85 C, 1.98 V read 79, and ss at -40 C, 1.62 V was left at 1/Q = 0.11%, so l = 5.5 was chosen. The b1 fixed capacitors lost the added gate capacitance and Ca lost 0.3 pF, which keeps the 27 C codes at 2 (ss), 15 (tt) and 29 (ff).
 
-**ff at 85 C and 1.62 V (open).** There gm_input's fold cascodes leave saturation (each XMP4 unit reads 31 uS of gds, against 6 uS at 1.98 V), the a1 loss reaches 6.2% and Q is 17. The old resonator1 read 19 at the same point with the budget deck, so the cause is the headroom of gm_input's outputs at the a1 common mode, not resonator1's phase. No change inside resonator1 makes up 5% of loss.
+**ff at 85 C and 1.62 V.** There gm_input's fold cascodes left saturation (each XMP4 unit read 38 uS of gds, against 5 uS at 1.98 V), the a1 loss reached 6.2% and Q was 13.5 (resonator1 bench). With gm_input's outputs moved onto voltage sources that follow a1 in a scratch copy of the top level, the budget deck read Q = 41.5 with the bit held (47.3 centred), so the rest of the drop was resonator1's own. The b1 loads, which carry twice their typical current there, had 0.18 V over their vdsat on the high side and four times their gds at 1.98 V (operating point of the loaded modulator, scratch deck, 2026-12-21). gm_input was given wider pmos units and smaller drops (gm_input notes), and the b1 loads are 1.5 times wider. The bench now reads 29.9 with the bit held and 31.7 with the states centred.
+
+**Negative Q at ss, -40 C, 1.62 V with the states centred.** The resonator1 bench held the bit, so dac1's current sat on one side of a1 and b1 sat about 0.12 V apart, with the class-AB devices at unequal currents. That state carries more loss than the running loop's, whose states sit centred on average. With each DAC's held imbalance taken back the bench read Q = -257 at ss, -40 C, 1.62 V, where the loss is least and the lag greatest: a net -0.13% of phase, so the resonator grew by itself. Mabp, Mabn and their replicas went from l = 5.5 to l = 5 at the same W/L, which takes about 0.2% of lag away, and Cgbp and Cgbn grew from 0.55 to 0.66 pF for the gate capacitance that b1 lost. The bench now reads Q = 232 there with the states centred and 170 with the bit held.
+
+A shorter stage was tried first. At l = 4 the cold margin grew to 0.35%, but the resonator then drifted 1.4 points further at ss, -40 C, 1.62 V at a fixed code (-11.3% against -9.8% in the budget deck, on the extracted resonator1 with the sizes entered by hand), which would have made trim_resonator1 worse by more than a tenth, so l = 5 was kept. With l = 5 the resonator1 bench reads trim_resonator1 at 11.63% against 11.19% before, and gm_input's wider units and the wider b1 loads raised the noise bench's figure by 2.5% to 4.7% at the three corners (343.8, 517.2 and 313.0 nV/rtHz).
 
 **Pulse response at tt after the Q change (open).** With this resonator1 the loop bench at tt read a pulse error of 1.057% against the 1.0% limit, where the previous resonator1 read 0.375% in the same bench on the same day. The bench's measured a1 capacitance fell from 18.74 pF to 18.15 pF (Ca lost 0.3 pF to keep the ss code off the end of the ladder) and gc rose from 8.50 uS to 8.74 uS, so the dac2, dac3 and direct-path ratio errors all moved by about -6%. Putting Ca back to 4.41 pF, or rerunning the loop solver for the new a1 scale, should recover it, but neither was run.
 
@@ -81,17 +85,17 @@ The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 
 
 ## Supply sensitivity of resonator1, extracted
 
-With the extracted block at its 27 C code, the resonator1 bench reads these centre moves at tt (`signoff sim signoff/midnotch.toml resonator1 --corner tt_027C_1v80 --samples 0`, extracted, code 16, 2026-12-20):
+With the extracted block at its 27 C code, the resonator1 bench reads these centre moves at tt (`signoff run signoff/midnotch.toml`, extracted, code 17, 2026-12-21):
 
-| Point | Centre move (%) | Q |
-|---|---|---|
-| 27 C, 1.8 V | 0 | 155.8 |
-| -40 C, 1.62 V | -7.10 | 200.1 |
-| -40 C, 1.98 V | -1.38 | 193.7 |
-| 85 C, 1.62 V | -4.42 | 34.0 |
-| 85 C, 1.98 V | -0.97 | 140.4 |
+| Point | Centre move (%) | Q, bit held | Q, states centred |
+|---|---|---|---|
+| 27 C, 1.8 V | 0 | 113.6 | 118.5 |
+| -40 C, 1.62 V | -7.53 | 132.7 | 163.5 |
+| -40 C, 1.98 V | -1.60 | 127.1 | 128.5 |
+| 85 C, 1.62 V | -4.10 | 61.3 | 65.2 |
+| 85 C, 1.98 V | -0.83 | 102.6 | 103.1 |
 
-At 1.98 V the two temperature ends sit within 1.4% of the 27 C centre, so the supply now carries most of the error, 5.7% over the supply range at -40 C and 3.4% at 85 C. Operating points of the extracted block at ss, -40 C, with the bit held (scratch decks from the bench's own netlists, 2026-12-20) show where it comes from. From 1.62 to 1.98 V the a1 common mode rises by 12 mV while V(icg), its reference, moves by 1 mV. The a1-to-b1 pair has no tail, so its current follows its gate, and at gm/ID near 12 the 12 mV lift the pair current from 2.75 to 3.18 uA a side (+15.6%) and its gm by 8.5%. The b1 common mode rises by 10 mV as well, and the class-AB stage's mean gm follows it by 5.6%. Together they move f0 by about 7%. The a1 error has the cause recorded in the bias notes: the a1 loads gain 1.2 uA a side over the supply through their output conductance, and the common-mode loop corrects that with only about 110 uS a side.
+At 1.98 V the two temperature ends sit within 1.6% of the 27 C centre, so the supply carries most of the error, 5.9% over the supply range at -40 C and 3.3% at 85 C. Operating points of the extracted block at ss, -40 C, with the bit held (scratch decks from the bench's own netlists, 2026-12-20) show where it comes from. From 1.62 to 1.98 V the a1 common mode rises by 12 mV while V(icg), its reference, moves by 1 mV. The a1-to-b1 pair has no tail, so its current follows its gate, and at gm/ID near 12 the 12 mV lift the pair current from 2.75 to 3.18 uA a side (+15.6%) and its gm by 8.5%. The b1 common mode rises by 10 mV as well, and the class-AB stage's mean gm follows it by 5.6%. Together they move f0 by about 7%. The a1 error has the cause recorded in the bias notes: the a1 loads gain 1.2 uA a side over the supply through their output conductance, and the common-mode loop corrects that with only about 110 uS a side.
 
 The pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of pair current, so the 0.2% aim for the supply term asks for the a1 common mode to hold within about 0.3 mV. No loop of the present kind does that. The stage needs its current set by a tail, or loads whose current does not follow the supply, and both change the plan. That rework has not been started.
 
