@@ -161,6 +161,6 @@ XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin 
 XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 * The b1 share leaves room for the drawn b1 wiring and the narrower drawn fingers, so the
 * extracted block trims at codes 6, 17 and 30 (ss, tt, ff). The schematic alone trims four codes higher.
-XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ 0.66 pF, with the l=5 gates and 0.25 pF of drawn wiring about 1.85 pF per side at code 0
+XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ 0.66 pF, with the l=5 gates and 0.25 pF of drawn wiring about 1.8 pF per side at code 0
 XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ matches Cgbp
 .ends resonator1

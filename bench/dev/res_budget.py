@@ -190,6 +190,8 @@ def main():
         subprocess.run(["ngspice", "-b", "budget.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT, check=True)
     log_path = os.path.join(workdir, "budget.log")
     trim_search.check_bits(log_path)
+    if args.centred:
+        trim_search.check_centred(log_path, args.top or os.path.join(args.netlist, "midnotch.spice"))
     with open(log_path) as handle:
         for line in handle:
             if line.startswith(("states ", "probe ")):

@@ -69,7 +69,7 @@ With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at
 
 **ff at 85 C and 1.62 V.** There gm_input's fold cascodes left saturation (each XMP4 unit read 38 uS of gds, against 5 uS at 1.98 V), the a1 loss reached 6.2% and Q was 13.5 (resonator1 bench). With gm_input's outputs moved onto voltage sources that follow a1 in a scratch copy of the top level, the budget deck read Q = 41.5 with the bit held (47.3 centred), so the rest of the drop was resonator1's own. The b1 loads, which carry twice their typical current there, had 0.18 V over their vdsat on the high side and four times their gds at 1.98 V (operating point of the loaded modulator, scratch deck, 2026-12-21). gm_input was given wider pmos units and smaller drops (gm_input notes), and the b1 loads are 1.5 times wider. The bench now reads 29.9 with the bit held and 31.7 with the states centred.
 
-**Negative Q at ss, -40 C, 1.62 V with the states centred.** The resonator1 bench held the bit, so dac1's current sat on one side of a1 and b1 sat about 0.12 V apart, with the class-AB devices at unequal currents. That state carries more loss than the running loop's, whose states sit centred on average. With each DAC's held imbalance taken back the bench read Q = -257 at ss, -40 C, 1.62 V, where the loss is least and the lag greatest: a net -0.13% of phase, so the resonator grew by itself. Mabp, Mabn and their replicas went from l = 5.5 to l = 5 at the same W/L, which takes about 0.2% of lag away, and Cgbp and Cgbn grew from 0.55 to 0.66 pF for the gate capacitance that b1 lost. The bench now reads Q = 232 there with the states centred and 170 with the bit held.
+**Negative Q at ss, -40 C, 1.62 V with the states centred.** The resonator1 bench held the bit, so dac1's current sat on one side of a1 and b1 sat about 0.12 V apart, with the class-AB devices at unequal currents. That state carries more loss than the running loop's, whose states sit centred on average. With each DAC's held imbalance taken back the bench read Q = -257 at ss, -40 C, 1.62 V, where the loss is least and the lag greatest. The budget deck put the net phase there at -0.13%, so the resonator grew by itself. Mabp, Mabn and their replicas went from l = 5.5 to l = 5 at the same W/L, which takes about 0.2% of lag away, and Cgbp and Cgbn grew from 0.55 to 0.66 pF for the gate capacitance that b1 lost. The bench now reads Q = 232 there with the states centred and 170 with the bit held.
 
 A shorter stage was tried first. At l = 4 the cold margin grew to 0.35%, but the resonator then drifted 1.4 points further at ss, -40 C, 1.62 V at a fixed code (-11.3% against -9.8% in the budget deck, on the extracted resonator1 with the sizes entered by hand), which would have made trim_resonator1 worse by more than a tenth, so l = 5 was kept. With l = 5 the resonator1 bench reads trim_resonator1 at 11.63% against 11.19% before, and gm_input's wider units and the wider b1 loads raised the noise bench's figure by 2.5% to 4.7% at the three corners (343.8, 517.2 and 313.0 nV/rtHz).
 
