@@ -14,7 +14,18 @@ STEP_S = 2e-9
 STATES = ("a1", "b1", "a2", "b2")
 
 
-def deck(header, netlist, code1, code2):
+def start_phase_deg():
+    """The tone's phase at the first clock: the run's phase_deg parameter, or the project's own start."""
+    text = os.environ.get("SIGNOFF_PHASE_DEG")
+    if text is None:
+        return math.degrees(tone.START_PHASE_RAD)
+    try:
+        return float(text)
+    except ValueError:
+        raise common.BenchError(f"phase_deg is not a number: {text!r}") from None
+
+
+def deck(header, netlist, code1, code2, phase_deg=math.degrees(tone.START_PHASE_RAD)):
     period = 1 / tone.CLOCK_HZ
     stop = CLOCK_START_S + (tone.CLOCKS + 1) * period
     saves = " ".join(f"v(xdut.{s}p) v(xdut.{s}n)" for s in STATES)
@@ -23,7 +34,7 @@ def deck(header, netlist, code1, code2):
     lines += [f".param clock_start={CLOCK_START_S}",
               f".param tone_amp={tone.amplitude_v():.6f}",
               f".param tone_hz={tone.FREQUENCY_HZ}",
-              f".param tone_phase_deg={math.degrees(tone.START_PHASE_RAD):.4f}",
+              f".param tone_phase_deg={phase_deg:.4f}",
               f".include {netlist}", f".include {common.TOP}",
               *common.fixture("modulator"),
               f".save v(dout) i(vsup) {saves}",
@@ -59,12 +70,14 @@ def main():
     header, netlist, workdir = common.corner()
     vdd = float(os.environ["SIGNOFF_VDD"])
     code1, code2 = trim_search.quick_codes(os.path.join(workdir, "trim"), header, netlist)
-    common.run_ngspice(deck(header, netlist, code1, code2), workdir, "tone")
+    phase_deg = start_phase_deg()
+    common.run_ngspice(deck(header, netlist, code1, code2, phase_deg), workdir, "tone")
     bits, swing, power_mw, _, _ = analyse(os.path.join(workdir, "tone.txt"), vdd)
     np.savetxt(os.path.join(workdir, "bits.txt"), bits, fmt="%d")
     amplitude = demod.amplitude(bits)
     common.report("resonator1_code", code1)
     common.report("resonator2_code", code2)
+    common.note(f"tone start phase {phase_deg:g} deg at the first clock")
     common.report("amplitude_dbfs", 20 * np.log10(amplitude))
     common.report("tone_error_db", demod.tone_error_db(bits))
     common.report("swing_v", swing)

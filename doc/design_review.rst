@@ -180,3 +180,8 @@ Where the covering part is not built yet, the row says so and the part stands in
      - high
      - gm_input headroom, class-AB at l = 5, wider b1 loads.
      - ``q_resonator1_ends``, ``q_resonator1_centred``.
+   * - T1
+     - At ff, 85 C, 1.62 V with the 27 C codes the tone read 1.25 and 1.32 dB at two start phases, with resonator1's Q near 13.
+     - high
+     - The Q repair of Q1. Resonator drift still open.
+     - ``tone_hot_low_supply``, ``swing_hot_low_supply``.

@@ -140,6 +140,21 @@ def test_modulator_analysis_refuses_a_garbled_file(tmp_path):
         modulator.analyse(str(path), 1.8)
 
 
+def test_tone_start_phase_comes_from_the_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PHASE_DEG", raising=False)
+    assert modulator.start_phase_deg() == 0.0
+    monkeypatch.setenv("SIGNOFF_PHASE_DEG", "270")
+    assert modulator.start_phase_deg() == 270.0
+    text = modulator.deck("header.spice", "cells.spice", 17, 16, modulator.start_phase_deg())
+    assert ".param tone_phase_deg=270.0000" in text.splitlines()
+
+
+def test_tone_start_phase_refuses_a_garbled_value(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PHASE_DEG", "ninety")
+    with pytest.raises(common.BenchError):
+        modulator.start_phase_deg()
+
+
 def test_retune_recovers_the_designed_currents():
     cells, direct = designed_loop()
     wrong = cells.copy()

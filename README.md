@@ -35,6 +35,8 @@ The figures below come from the transistor schematics, with resonator1 simulated
 | tone_corners | 1.0 dB max | 0.137 dB | 0.554 dB (ff, 85 C, 1.98 V) | met |
 | swing_typical, largest state | 0.6 V max | 0.486 V | | met |
 | swing_corners | 0.6 V max | 0.486 V | 0.568 V (ss, -40 C, 1.62 V) | met |
+| tone_hot_low_supply (own row), 85 C, 1.62 V, 27 C codes, tone starting at 0, 90, 180 and 270 deg | 1.0 dB max | 0.062 to 0.568 dB | 0.568 dB (tt, 90 deg), ff 0.217 dB | met |
+| swing_hot_low_supply (own row), same runs | 0.6 V max | 0.515 to 0.577 V | 0.614 V (ff, 0 deg) | pending |
 | power | 1.0 mW max | 0.871 mW | | met |
 | noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 321.2 (27 C), 343.8 (85 C) | 517.2 (ss, -40 C run) | pending |
 | pulse_response | 1.0% max | 0.411% | typical only | met |
@@ -55,7 +57,7 @@ The figures below come from the transistor schematics, with resonator1 simulated
 | sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built |
 | logic_bench, logic_reset, flow_* | | | | logic not built |
 
-The centre of both resonators still moves with supply more than with temperature: resonator1 moves 5.9% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). Q is judged at the trim rows' supply and temperature ends as well, once with the bit held as the clock leaves it and once with each DAC's held current balanced, where the running loop holds the states on average. resonator1's Q is lowest at ff, 85 C, 1.62 V, where the supply leaves gm_input's fold cascodes and the b1 loads the least room. The six crossed corners of `make crossed` were last run on commit 8a08217 and are recorded in doc/notes/crossed_corners.md and the integration notes.
+The two rows at 85 C and 1.62 V are from `signoff sim` runs of the modulator bench on this release's netlists (integration notes, Tone at 85 C and 1.62 V). The centre of both resonators still moves at a held code. resonator1 moves 5.9% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). resonator2 moves with the supply for the same reason and also with temperature, most at ff, where its pairs leave saturation at 85 C (resonator notes, Drift of resonator2). Q is judged at the trim rows' supply and temperature ends as well, once with the bit held as the clock leaves it and once with each DAC's held current balanced, where the running loop holds the states on average. resonator1's Q is lowest at ff, 85 C, 1.62 V, where the supply leaves gm_input's fold cascodes and the b1 loads the least room. The six crossed corners of `make crossed` were last run on commit 8a08217 and are recorded in doc/notes/crossed_corners.md and the integration notes.
 
 resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic, which carries the layout's finger counts. b1's fixed capacitors leave room for the drawn wiring, so the extracted block trims at codes 6, 17 and 30 (ss, tt, ff), and the modulator's configuration simulates the extracted netlist.
 

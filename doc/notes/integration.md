@@ -134,3 +134,17 @@ With the extracted resonator1 in every bench, the loop bench at tt read a pulse 
 The modulator bench on the release netlists (resonator1 extracted, 2026-12-20) read a tone error of 0.096, 0.496 and 0.732 dB and a largest state of 0.476, 0.514 and 0.656 V at tt, ss and ff, with the codes 16 and 16, 6 and 2, 29 and 31. The ss figures are back inside both rows (1.26 dB and 0.628 V in the CI run of f9f9f4f), and ff's swing is now over the 0.6 V row, with the supply drawing 1.41 mW during that run against 0.87 mW at tt, which points at overload episodes rather than a steady larger state. At ff resonator2 sits at code 31, chosen by the joint rule 1.3% below fs/4, and the loop was retuned at tt only. Which of these sets the ff swing has not been run apart.
 
 After the Q repair at 85 C and 1.62 V (gm_input's headroom, the class-AB stage at l = 5, wider b1 loads; resonator and gm_input notes) the release run read a tone error of 0.137, 0.331 and 0.554 dB and a largest state of 0.486, 0.568 and 0.539 V at tt, ss and ff, with the codes 17 and 16, 6 and 2, 30 and 30, and 0.871 mW at tt (`signoff run signoff/midnotch.toml`, 2026-12-21). Every swing is inside the 0.6 V row again. The loop bench read a pulse error of 0.411% at tt without a retune.
+
+## Tone at 85 C and 1.62 V
+
+The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). The tone is read by the project's demodulator (`model/demod.py`).
+
+The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). resonator1's Q at that point was 13.5 with the bit held (resonator1 bench of the commit that added the Q rows at the ends), and its centre and resonator2's sat below fs/4 at the held codes. With the Q repair in place the same bench reads:
+
+| Process | Codes | Tone error at 0, 90, 180, 270 deg (dB) | Largest state (V) |
+|---|---|---|---|
+| tt | 17, 16 | 0.062, 0.568, 0.249, 0.363 | 0.559, 0.577, 0.515, 0.567 |
+| ss | 6, 2 | 0.153, 0.147, 0.160, 0.190 | 0.431, 0.486, 0.443, 0.473 |
+| ff | 30, 30 | 0.215, 0.217, 0.093, 0.162 | 0.614, 0.495, 0.526, 0.496 |
+
+These are `signoff sim signoff/midnotch.toml modulator --corner C --at temp=85 --at vdd=1.62 --at phase_deg=0,90,180,270` on the netlists of commit 3438bfa (resonator1 extracted, 2026-12-21). The tone row holds at every process and phase. The largest state at ff with the tone starting at 0 degrees is 0.614 V, over the 0.6 V row, so swing_hot_low_supply is listed. At this point the resonator benches put resonator1 6.7% and resonator2 14.5% below fs/4 at the held codes (release run), which is the drift that the trim rows list. Whether the drift or an overload episode of one run sets the 0.614 V has not been run apart.

@@ -101,6 +101,38 @@ The pseudo-differential pairs turn every millivolt of common-mode error into abo
 
 The extracted block also drifts further with temperature at ss than its schematic: -9.6% against -2.9% at -40 C and 1.62 V, code 5 and code 11 (resonator1 bench of signoff/resonator1.toml, extracted and `--schematic`, same netlists, 2026-12-20). In the same decks the a1-to-b1 pair's gm falls to 0.835 of its 27 C value when drawn, against 0.883 in the schematic, and the class-AB stage's to 0.962 against 1.063. The schematic writes most devices as one finger, while the layout draws 2 to 8 narrower fingers. The models bin on the finger width, and one 22 um finger of Mabp carries 17% more current than eight 2.75 um fingers at the same bias (0.7 V gate, 0.5 V drain, ss, 27 C, scratch deck). The schematic now carries the layout's finger counts (`nf`), and with them it reads -10.3% at ss, -40 C and 1.62 V (code 10) and Q = 156.7 at tt (code 20, against 16 for the extracted block, whose wiring makes up the rest), so the schematic can be used again to tune the temperature law (resonator1 bench of signoff/resonator1.toml with `--schematic`, 2026-12-20).
 
+## Drift of resonator2
+
+With the bit held, resonator2's states do not sit at V(icg). a2 sits 40 to 140 mV above it and b2 31 to 80 mV above, because the replica feed-forward cancels the pairs' own common-mode current and leaves each common-mode loop to balance its error currents with about 6.5 uS (the 400 k degeneration). Every 0.1 uA of error then costs about 15 mV, and the tailless pairs turn it into current. Two error currents grow with the supply. The fixed sinks under the load gates (Mfixa, Mfixb) have their drains on pga and pgb, which follow vdd, and sink 3% more at 1.98 V. dac3's net common-mode current into a2 rises from 0.155 to 0.215 uA. At tt and -40 C a2 rises 21 mV and b2 11 mV from 1.62 to 1.98 V, the a2-to-b2 pair's current by 19% and its gm by 8.4%, enough for the 6.7% move of f0 (scratch operating points from the resonator2 bench's own netlists, 2026-12-21).
+
+The temperature term has two causes. At 85 C the pairs leave saturation. With vcn near 1.15 V the b2-to-a2 pair sits 59 mV inside its vdsat at ff and at the edge at tt, and at ff the a2-to-b2 pair's gm/ID falls from 6.1 to 3.2 between -40 and 85 C while its current rises 42%. The cold end is set by the ibg share, and with half of ibg taken off the icg diode ss loses 11% of its gm at -40 C. The sign change of the term between ss and ff follows dac3's common-mode error, about 0.41 uA at ff and 0.06 uA at ss, because the a2 offset it leaves lifts the cold current more than the hot.
+
+We tried a change inside the structure (attempt 5 below) and left it out:
+
+| Device | Change | Reason |
+|---|---|---|
+| Msinka, Msinkb (new) | nfet_01v8 w = 1, l = 0.5, gate on vcn | cascode the fixed sinks, so their current no longer follows vdd |
+| Mfixa1-4, Mfixb1-4 | w 2.8 to 2.98 um | the sink current at 27 C is kept |
+| Mvcn | w 0.59 to 0.50 um | vcn near 1.2 V, so the pair drains sit at 0.35 to 0.47 V and the pairs stay saturated at 85 C |
+| Msub | w 14 to 11.5 um | the icg diode carries icg less 0.41 of ibg, a flatter law at -40 C |
+| Micg | w 1.24 to 1.68 um | the pairs keep their 27 C gm with the smaller share |
+
+The resonator2 bench read (`signoff sim signoff/midnotch.toml resonator2 --corner CORNER --at temp=-40,85 --at vdd=1.62,1.98`, resonator1 extracted, 2026-12-21, against the release run of 3438bfa):
+
+| Point | tt, centre error (%) | ss | ff | Q, tt / ss / ff |
+|---|---|---|---|---|
+| 27 C code | 16 to 15 | 2 to 0 | 30 to 31 | |
+| -40 C, 1.62 V | 4.07 to 1.86 | 11.76 to 7.24 | 7.31 to 6.10 | 152 / 108 / 188 |
+| -40 C, 1.98 V | 4.85 to 3.59 | 4.04 to 3.60 | 12.91 to 9.11 | 92 / 67 / 118 |
+| 85 C, 1.62 V | 9.62 to 6.52 | 4.83 to 3.28 | 15.57 to 11.18 | 99 / 69 / 70 |
+| 85 C, 1.98 V | 6.83 to 4.21 | 1.77 to 1.21 | 12.70 to 7.81 | 82 / 55 / 97 |
+
+Every point improved, and Q at ff, 85 C, 1.62 V rose from 47 to 70. From 1.62 to 1.98 V at tt and -40 C, b2 moved 1.5 mV and a2 12.8 mV. The rest of a2's move is dac3's common-mode current.
+
+The modulator bench on the same netlists (`signoff sim signoff/midnotch.toml modulator --corner CORNER`, 2026-12-21) read a tone error of 0.207, 0.778 and 0.042 dB and a largest state of 0.554, 0.504 and 0.469 V at tt, ss and ff, against 0.137, 0.331 and 0.554 dB and 0.486, 0.568 and 0.539 V in the release run. At 85 C and 1.62 V the tone read 0.139 to 0.442 dB and the largest state 0.448 to 0.633 V over the three processes and four phases. The largest state at tt rose by 14%, more than the tenth that a change to swing_corners may cost, so the change was left out. One run a corner cannot separate that from the draw of the bit sequence (the swing scatters by about 55 mV between runs, integration notes), and the ensembles that would decide it were not run. A scratch copy of the ideal loop (`model/ideal_loop.py`) with both resonators detuned and damped as the benches read them at ss, -40 C, 1.62 V, over eight start phases, puts the tone error's mean at 0.40 dB with the change and 0.62 dB without, so the ss tone figure is most likely a draw as well. With resonator2 exactly at fs/4 and resonator1 still 11% low, the same model reads 1.18 dB, so the two drifts have to be mended together.
+
+The change also uses the whole ladder. ss trimmed at code 0 and ff at code 31, with about 1.7% and 1.9% of centre left before the search fails. The eight mismatch samples at tt spread over codes 13 to 20, so even the present ladder does not cover mismatch at the process ends. resonator2 needs a wider ladder, or dac3's common-mode error mended, before the drift change can go in.
+
 ## Attempts on the trim rows
 
 | Attempt | What changed | trim_resonator1 worst (%) | trim_resonator2 worst (%) | Run |
@@ -109,8 +141,10 @@ The extracted block also drifts further with temperature at ss than its schemati
 | 2 | Pairs on icg less half of ibg, cascode headroom (Temperature drift above) | 7.95 (ff, 85 C, 1.62 V) | 11.86 (ff, 85 C, 1.62 V) | CI run of the first circuit, schematic |
 | 3 | Cascode on the bias core's M2 side, supply span of icg 2.2% to 0.3% (bias notes) | 7.9 (ff, 85 C, 1.62 V) | 14.7 (ss, -40 C, 1.62 V) | CI run of f9f9f4f, schematic |
 | 4 | resonator1 drawn and extracted, b1 fixed capacitance resized so every corner trims | 8.1 at tt (-40 C, 1.62 V), ss and ff in the CI run | unchanged circuit | resonator1 bench, tt, extracted |
+| 5 | resonator2's fixed sinks cascoded, vcn raised, icg diode on 0.41 of ibg, left out (Drift of resonator2) | unchanged circuit | 15.57 to 11.18 (ff, 85 C, 1.62 V), every point better, largest state at tt 0.486 to 0.554 V | resonator2 and modulator benches, resonator1 extracted |
+| 6 | resonator1's vcn raised 50 mV (Mbdiode, Mbsource w 7, Mvcn w 0.52) and Mfixa 3% wider, left out | ss, -40 C, 1.62 V 12.06 to 11.89, ss, 85 C, 1.98 V 2.86 to 3.03, supply term unchanged | unchanged circuit | resonator1 bench at the ends, `--schematic` (tt and ss); ff from scratch decks |
 
-Each attempt moved the temperature term, and none touched the supply term inside the resonators, which is now the larger one (section above).
+Attempts 1 to 4 moved the temperature term. Attempt 5 took resonator2's supply term at its source but cost the ladder's margin and, in one run, the typical swing. Attempt 6 lifted resonator1's hot end by about 1% (ff, 85 C, 1.62 V from -7.05 to -6.08% at code 31 in a scratch deck) but left its supply term where it was, and the schematic at ff has no code that reaches fs/4, so the bench could not read ff. It was not carried into the layout. In resonator1 about 45% of the a1 loop's extra correction current over the supply comes from gm_input and dac1, 24% from the drain-voltage mismatch between Mlda and the loads, 18% from Mfixa's output conductance and 12% from the replicas (scratch operating points at tt, 27 C, 2026-12-21). The centre at tt and ss is linear in the supply and sits low at both temperature ends even at 1.8 V, so a smaller supply slope lowers the 1.98 V points as much as it lifts the 1.62 V points. A cut of the supply term has to come with a new temperature law.
 
 ## resonator2 Q and common-mode loops
 
