@@ -139,7 +139,7 @@ After the Q repair at 85 C and 1.62 V (gm_input's headroom, the class-AB stage a
 
 The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). The tone is read by the project's demodulator (`model/demod.py`).
 
-The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). resonator1's Q at that point was 13.5 with the bit held (resonator1 bench of the commit that added the Q rows at the ends), and its centre and resonator2's sat below fs/4 at the held codes. With the Q repair in place the same bench reads:
+The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). On that circuit the resonator1 bench read a Q of 13.5 at that point with the bit held (run with commit e5119f4, which added the Q rows at the ends). With the Q repair in place the same modulator bench reads:
 
 | Process | Codes | Tone error at 0, 90, 180, 270 deg (dB) | Largest state (V) |
 |---|---|---|---|

@@ -131,7 +131,7 @@ Every point improved, and Q at ff, 85 C, 1.62 V rose from 47 to 70. From 1.62 to
 
 The modulator bench on the same netlists (`signoff sim signoff/midnotch.toml modulator --corner CORNER`, 2026-12-21) read a tone error of 0.207, 0.778 and 0.042 dB and a largest state of 0.554, 0.504 and 0.469 V at tt, ss and ff, against 0.137, 0.331 and 0.554 dB and 0.486, 0.568 and 0.539 V in the release run. At 85 C and 1.62 V the tone read 0.139 to 0.442 dB and the largest state 0.448 to 0.633 V over the three processes and four phases. The largest state at tt rose by 14%, more than the tenth that a change to swing_corners may cost, so the change was left out. One run a corner cannot separate that from the draw of the bit sequence (the swing scatters by about 55 mV between runs, integration notes), and the ensembles that would decide it were not run. A scratch copy of the ideal loop (`model/ideal_loop.py`) with both resonators detuned and damped as the benches read them at ss, -40 C, 1.62 V, over eight start phases, puts the tone error's mean at 0.40 dB with the change and 0.62 dB without, so the ss tone figure is most likely a draw as well. With resonator2 exactly at fs/4 and resonator1 still 11% low, the same model reads 1.18 dB, so the two drifts have to be mended together.
 
-The change also uses the whole ladder. ss trimmed at code 0 and ff at code 31, with about 1.7% and 1.9% of centre left before the search fails. The eight mismatch samples at tt spread over codes 13 to 20, so even the present ladder does not cover mismatch at the process ends. resonator2 needs a wider ladder, or dac3's common-mode error mended, before the drift change can go in.
+The change also uses the whole ladder. ss trimmed at code 0 and ff at code 31, with about 1.7% and 1.9% of centre left before the search fails. The eight mismatch samples at tt spread over codes 13 to 20 (release run), and a spread of that size would also run the present ladder off at the process ends, where it has two codes (ss) and one (ff) to spare. resonator2 needs a wider ladder, or dac3's common-mode error mended, before the drift change can go in.
 
 ## Attempts on the trim rows
 
