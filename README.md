@@ -35,8 +35,8 @@ The figures below come from the transistor schematics, with resonator1 simulated
 | tone_corners | 1.0 dB max | 0.137 dB | 0.554 dB (ff, 85 C, 1.98 V) | met |
 | swing_typical, largest state | 0.6 V max | 0.486 V | | met |
 | swing_corners | 0.6 V max | 0.486 V | 0.568 V (ss, -40 C, 1.62 V) | met |
-| tone_hot_low_supply (own row), 85 C, 1.62 V, 27 C codes, tone starting at 0, 90, 180 and 270 deg | 1.0 dB max | 0.062 to 0.568 dB | 0.568 dB (tt, 90 deg), ff 0.217 dB | met |
-| swing_hot_low_supply (own row), same runs | 0.6 V max | 0.515 to 0.577 V | 0.614 V (ff, 0 deg) | pending |
+| tone_hot_low_supply (own row), 85 C, 1.62 V, 27 C codes, tone starting at 0, 90, 180 and 270 deg | 1.0 dB max | | 0.568 dB (tt, 90 deg), ss 0.190 dB, ff 0.217 dB | met |
+| swing_hot_low_supply (own row), same runs | 0.6 V max | | 0.614 V (ff, 0 deg), tt 0.577 V, ss 0.486 V | pending |
 | power | 1.0 mW max | 0.871 mW | | met |
 | noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 321.2 (27 C), 343.8 (85 C) | 517.2 (ss, -40 C run) | pending |
 | pulse_response | 1.0% max | 0.411% | typical only | met |
