@@ -185,3 +185,8 @@ Where the covering part is not built yet, the row says so and the part stands in
      - high
      - The Q repair of Q1. Resonator drift still open.
      - ``tone_hot_low_supply``, ``swing_hot_low_supply``.
+   * - P1
+     - The pulse-response rows hold each resonator at fs/4 without loss, so judge only the coefficients; a trimmed loop's centre residual or finite Q moves the response over n = 1 to 16 by far more than 1%.
+     - medium
+     - Rows renamed.
+     - ``trim_*``, ``q_*``.

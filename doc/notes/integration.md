@@ -111,15 +111,15 @@ On the circuit of this release's CI run (f9f9f4f, with the reworked resonators a
 
 ## Crossed corners
 
-`make crossed` ran every block's short bench at six crossed corners on commit 8a08217 (2026-12-20), and its table is in the crossed-corner notes: 8 of 36 runs met their rows. The misses are the rows that already stand open at the sign-off corners, seen again where the ranges cross.
+`make crossed` ran every block's short bench at six crossed corners on commit 8a08217 (2026-12-20), and its table is in the crossed-corner notes: 8 of 36 runs met their rows. These figures predate the present circuit: the extracted resonator1, the loop retune, the DAC filter's bypass and the Q repair came later, and only the start-up bench has been run at the crossed corners since. The third column names the `signoff/pending` row that holds each miss.
 
-| Bench | What missed at the crossed corners | Open row that covers it |
+| Bench | What missed at the crossed corners (8a08217) | Row in signoff/pending |
 |---|---|---|
-| resonator1, resonator2 | Q below 25 or negative in 9 of 12 runs (-174 to +18), centre error 1.9 to 11.7% | q_resonator1, q_resonator2, trim_resonator1, trim_resonator2 |
-| stability | resonator2's b2 loop at -9.6 deg (ss, -40 C, 1.98 V) and 14.4 deg (ss, -40 C, 1.62 V, low resistors and capacitors) | stability |
+| resonator1, resonator2 | Q below 25 or negative in 10 of 12 runs (-174 to +18), centre error 1.9 to 11.7% | crossed_corners (Q), trim_resonator1, trim_resonator2 (centre) |
+| stability | resonator2's b2 loop at -9.6 deg (ss, -40 C, 1.98 V) and 14.4 deg (ss, -40 C, 1.62 V, low resistors and capacitors) | crossed_corners |
 | noise | 364 to 430 nV/rtHz | noise |
-| startup | dac1's reference filter settles in 25.5 us (ss, -40 C, 1.98 V) and 25.8 us (ff, 85 C, 1.98 V, high resistors and capacitors) | startup_time |
-| loop | pulse error 1.2 to 2.0% at five corners, with the coefficients solved once at tt | none: the row is judged at tt, and the tone and SNDR rows judge the corners |
+| startup | dac1's reference filter settles in 25.5 us (ss, -40 C, 1.98 V) and 25.8 us (ff, 85 C, 1.98 V, high resistors and capacitors) | none: the rerun with the filter's bypass settles within 10.0 us (below) |
+| loop | pulse error 1.2 to 2.0% at five corners, with the coefficients solved once at tt | crossed_corners; the row itself is judged at tt |
 
 One run could not judge its block. At ff, -40 C and 1.98 V with high resistors, the start-up bench's reference operating point (start-up legs cut, node guesses by supply) lands on the band-gap's zero-current state, with Vbg at 0.58 V. Guesses for va from 0.70 to 0.75 V and for the PMOS gates from the ss to the ff values did not move it, which points to gmin stepping dropping the guesses as it does for the comparator's latch. The transient in the same run starts the band-gap, whose current settles near 4.5 uA with va near 0.81 V, so the block starts there. The reference for that corner is still missing, and the run is counted as not met.
 
@@ -137,7 +137,7 @@ After the Q repair at 85 C and 1.62 V (gm_input's headroom, the class-AB stage a
 
 ## Tone at 85 C and 1.62 V
 
-The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). The tone is read by the project's demodulator (`model/demod.py`).
+The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). ngspice's sine source holds its value at the start phase until its delay, so at 90 and 270 degrees each input side sits 0.125 V above or below the common mode from time zero until the first clock, while the idle reset holds the bit; at 0 and 180 degrees it starts from zero. The tone is read from samples 64 to 319 with a Hann-weighted correlation normalised by the window's sum (`model/demod.py`), as in every tone row. A plain correlation of the same 256 samples reads a few tenths of a dB differently in either direction: -0.26 to +0.30 dB from the Hann figure over the 15 modulator runs of the CI run of commit e72bef6 (2026-12-21; its bitstreams re-read in a scratch script, not committed).
 
 The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). On that circuit the resonator1 bench read a Q of 13.5 at that point with the bit held (run with commit e5119f4, which added the Q rows at the ends). With the Q repair in place the same modulator bench reads:
 
