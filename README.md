@@ -90,7 +90,7 @@ The tests, which CI runs (pytest, then `signoff run` on every configuration in `
 | `make headroom` | the operating point at ss, -40 C, 1.62 V with 0.3 V held differentially on every state, with every device's Vds - Vdsat |
 | `make crossed` | every block's short bench at six crossed corners outside sign-off, written to doc/notes/crossed_corners.md |
 
-`bash .ci/run` is what CI runs. Its whole run on a fresh clone of e72bef6 took 6097 s on 8 cores, most of it the 15 tone runs of the modulator's rows, against the 30-minute aim. The tone run, the longest pole, could not be halved with ngspice's own controls without moving its figures (integration notes, Tone run time).
+`bash .ci/run` is what CI runs. Its whole run on a fresh clone took 6097 s (e72bef6) and 4978 s (34e83a7) on 8 cores, most of it the 15 tone runs of the modulator's rows, against the 30-minute aim. The tone run, the longest pole, could not be halved with ngspice's own controls without moving its figures (integration notes, Tone run time).
 
 ## Tools
 

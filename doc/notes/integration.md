@@ -137,7 +137,7 @@ After the Q repair at 85 C and 1.62 V (gm_input's headroom, the class-AB stage a
 
 ## Tone at 85 C and 1.62 V
 
-The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). ngspice's sine source holds its value at the start phase until its delay, so at 90 and 270 degrees each input side sits 0.125 V above or below the common mode from time zero until the first clock, while the idle reset holds the bit; at 0 and 180 degrees it starts from zero. The tone is read from samples 64 to 319 with a Hann-weighted correlation normalised by the window's sum (`model/demod.py`), as in every tone row. A plain correlation of the same 256 samples reads a few tenths of a dB differently in either direction: -0.26 to +0.30 dB from the Hann figure over the 15 modulator runs of the CI run of commit e72bef6 (2026-12-21; its bitstreams re-read in a scratch script, not committed).
+The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). ngspice's sine source holds its value at the start phase until its delay, so at 90 and 270 degrees each input side sits 0.125 V above or below the common mode from time zero until the first clock, while the idle reset holds the bit; at 0 and 180 degrees it starts from zero. The tone is read from samples 64 to 319 with a Hann-weighted correlation normalised by the window's sum (`model/demod.py`), as in every tone row. A plain correlation of the same 256 samples reads a few tenths of a dB differently in either direction: its tone error differs from the Hann one by -0.26 to +0.30 dB (its amplitude by -0.40 to +0.20 dB) over the 15 modulator runs of the CI run of commit e72bef6 (2026-12-21; its bitstreams re-read in a scratch script, not committed).
 
 The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). On that circuit the resonator1 bench read a Q of 13.5 at that point with the bit held (run with commit e5119f4, which added the Q rows at the ends). With the Q repair in place the same modulator bench reads:
 

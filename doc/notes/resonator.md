@@ -73,7 +73,7 @@ With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at
 
 A shorter stage was tried first. At l = 4 the cold margin grew to 0.35%, but the resonator then drifted 1.4 points further at ss, -40 C, 1.62 V at a fixed code (-11.3% against -9.8% in the budget deck, on the extracted resonator1 with the sizes entered by hand), which would have made trim_resonator1 worse by more than a tenth, so l = 5 was kept. With l = 5 the resonator1 bench reads trim_resonator1 at 11.63% against 11.19% before, and gm_input's wider units and the wider b1 loads raised the noise bench's figure by 2.5% to 4.7% at the three corners (343.8, 517.2 and 313.0 nV/rtHz).
 
-**Pulse response at tt after the Q change.** With this resonator1 the loop bench at tt read a pulse error of 1.057% against the 1.0% limit, where the previous resonator1 read 0.375% in the same bench on the same day. The bench's measured a1 capacitance fell from 18.74 pF to 18.15 pF (Ca lost 0.3 pF to keep the ss code off the end of the ladder) and gc rose from 8.50 uS to 8.74 uS, so the dac2, dac3 and direct-path ratio errors all moved by about -6%. Neither Ca nor the loop solver was changed; after the later Q repair the release run read 0.411% at tt without a retune (integration notes, Loop retune after the resonator and comparator changes).
+**Pulse response at tt after the Q change.** With this resonator1 the loop bench at tt read a pulse error of 1.057% against the 1.0% limit, where the previous resonator1 read 0.375% in the same bench on the same day. The bench's measured a1 capacitance fell from 18.74 pF to 18.15 pF (Ca lost 0.3 pF to keep the ss code off the end of the ladder) and gc rose from 8.50 uS to 8.74 uS, so the dac2, dac3 and direct-path ratio errors all moved by about -6%. Ca stayed at 4.11 pF; the loop was retuned afterwards (integration notes, Loop retune after the resonator and comparator changes), and the release run reads 0.411% at tt.
 
 ## Temperature drift
 
