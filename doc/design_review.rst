@@ -190,3 +190,8 @@ Where the covering part is not built yet, the row says so and the part stands in
      - medium
      - Rows renamed.
      - ``trim_*``, ``q_*``.
+   * - W1
+     - At ff, 85 C, 1.62 V with the 27 C codes held, both notches sit below the tone and b1 reached 0.614 V, over the 0.6 V swing row.
+     - low
+     - b1-to-a1 stage and b1 capacitance 1.2 times.
+     - ``swing_hot_low_supply``.

@@ -29,19 +29,21 @@ XMbsource vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=2 nf=2 ad=0.761 
 XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.59 l=4 nf=1 ad=0.171 as=0.171 pd=1.76 ps=1.76 $ vgs 1.1 at 8.5 uA/um, l=4: nfet_01v8.csv
 
 * b1 to a1, class AB
-* Each device idles near 45 uA and reaches about 180 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
+* Each device idles near 54 uA and reaches about 220 uA, so i(a1p) - i(a1n) stays linear in b1 while one side nearly cuts off.
+* This stage's gm and b1's capacitance are both 1.2 times the plain scaling, which keeps f0 and the loop
+* coefficients and holds b1's swing to 1/1.2 of it, for room at 85 C, 1.62 V and a held trim code.
 * l=5 is a Q setting. The stage's own lag offsets most of the a1 and b1 loss. At ss and -40 C, where
 * the loss is least, it leaves 1/Q near 0.2% with the states centred (budget in the resonator notes).
-XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=8 ad=3.263 as=3.263 pd=25.11 ps=25.11 $ 45 uA at 2.25 uA/um, gm/ID 6.2 at l=5, about 280 uS: nfet_01v8.csv
-XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=20 l=5 nf=8 ad=3.263 as=3.263 pd=25.11 ps=25.11 $ matches Mabp
+XMabp a1p b1p vss vss sky130_fd_pr__nfet_01v8 w=24 l=5 nf=8 ad=3.915 as=3.915 pd=29.61 ps=29.61 $ 54 uA at 2.25 uA/um, gm/ID 6.2 at l=5, about 335 uS: nfet_01v8.csv
+XMabn a1n b1n vss vss sky130_fd_pr__nfet_01v8 w=24 l=5 nf=8 ad=3.915 as=3.915 pd=29.61 ps=29.61 $ matches Mabp
 * The replicas feed the load gate forward, so the square-law common-mode current of the pair never reaches a1.
-XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2 ad=1.088 as=1.088 pd=8.37 ps=8.37 $ one quarter of Mabp
-XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=2 ad=1.088 as=1.088 pd=8.37 ps=8.37 $ one quarter of Mabn
+XMabrp pga b1p vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 $ one quarter of Mabp
+XMabrn pga b1n vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 nf=2 ad=1.305 as=1.305 pd=9.87 ps=9.87 $ one quarter of Mabn
 
 * a1 loads
-XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 nf=4 ad=2.537 as=2.537 pd=18.95 ps=18.95 $ half a load, 20 uA at 1.44 uA/um: pfet_01v8_lvt.csv
-XMlap a1p pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=8 ad=4.567 as=4.567 pd=34.11 ps=34.11 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
-XMlan a1n pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=8 ad=4.567 as=4.567 pd=34.11 ps=34.11 $ 40 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
+XMlda pga pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.8 l=2 nf=4 ad=3.045 as=3.045 pd=22.45 ps=22.45 $ half a load, 24 uA at 1.44 uA/um: pfet_01v8_lvt.csv
+XMlap a1p pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.6 l=2 nf=8 ad=5.481 as=5.481 pd=40.41 ps=40.41 $ 48 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
+XMlan a1n pga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=33.6 l=2 nf=8 ad=5.481 as=5.481 pd=40.41 ps=40.41 $ 48 uA at 1.44 uA/um, gm/ID 5.8: pfet_01v8_lvt.csv
 XMfixa pga ibg vss vss sky130_fd_pr__nfet_01v8 w=56 l=4 nf=8 ad=9.135 as=9.135 pd=65.61 ps=65.61 $ 10 uA, balances Minja
 
 * a1 common-mode loop
@@ -121,37 +123,37 @@ Xua1_29 a1p a1n t29 vss resonator1_unit side=14.99 wsw=3.19 $ step 29, 455.4 fF
 Xua1_30 a1p a1n t30 vss resonator1_unit side=15.14 wsw=3.25 $ step 30, 464.1 fF
 Xua1_31 a1p a1n t31 vss resonator1_unit side=15.28 wsw=3.31 $ step 31, 472.9 fF
 
-Xub1_1 b1p b1n t1 vss resonator1_unit side=4.51 wsw=0.42 $ step 1, 42.9 fF
-Xub1_2 b1p b1n t2 vss resonator1_unit side=4.56 wsw=0.42 $ step 2, 43.7 fF
-Xub1_3 b1p b1n t3 vss resonator1_unit side=4.60 wsw=0.42 $ step 3, 44.5 fF
-Xub1_4 b1p b1n t4 vss resonator1_unit side=4.64 wsw=0.42 $ step 4, 45.4 fF
-Xub1_5 b1p b1n t5 vss resonator1_unit side=4.69 wsw=0.42 $ step 5, 46.2 fF
-Xub1_6 b1p b1n t6 vss resonator1_unit side=4.73 wsw=0.42 $ step 6, 47.1 fF
-Xub1_7 b1p b1n t7 vss resonator1_unit side=4.78 wsw=0.42 $ step 7, 48.0 fF
-Xub1_8 b1p b1n t8 vss resonator1_unit side=4.83 wsw=0.42 $ step 8, 48.9 fF
-Xub1_9 b1p b1n t9 vss resonator1_unit side=4.87 wsw=0.42 $ step 9, 49.9 fF
-Xub1_10 b1p b1n t10 vss resonator1_unit side=4.92 wsw=0.42 $ step 10, 50.8 fF
-Xub1_11 b1p b1n t11 vss resonator1_unit side=4.97 wsw=0.42 $ step 11, 51.8 fF
-Xub1_12 b1p b1n t12 vss resonator1_unit side=5.01 wsw=0.42 $ step 12, 52.8 fF
-Xub1_13 b1p b1n t13 vss resonator1_unit side=5.06 wsw=0.42 $ step 13, 53.8 fF
-Xub1_14 b1p b1n t14 vss resonator1_unit side=5.11 wsw=0.42 $ step 14, 54.8 fF
-Xub1_15 b1p b1n t15 vss resonator1_unit side=5.16 wsw=0.42 $ step 15, 55.8 fF
-Xub1_16 b1p b1n t16 vss resonator1_unit side=5.21 wsw=0.42 $ step 16, 56.9 fF
-Xub1_17 b1p b1n t17 vss resonator1_unit side=5.26 wsw=0.42 $ step 17, 58.0 fF
-Xub1_18 b1p b1n t18 vss resonator1_unit side=5.31 wsw=0.42 $ step 18, 59.1 fF
-Xub1_19 b1p b1n t19 vss resonator1_unit side=5.36 wsw=0.42 $ step 19, 60.2 fF
-Xub1_20 b1p b1n t20 vss resonator1_unit side=5.41 wsw=0.43 $ step 20, 61.3 fF
-Xub1_21 b1p b1n t21 vss resonator1_unit side=5.47 wsw=0.44 $ step 21, 62.5 fF
-Xub1_22 b1p b1n t22 vss resonator1_unit side=5.52 wsw=0.45 $ step 22, 63.7 fF
-Xub1_23 b1p b1n t23 vss resonator1_unit side=5.57 wsw=0.45 $ step 23, 64.9 fF
-Xub1_24 b1p b1n t24 vss resonator1_unit side=5.63 wsw=0.46 $ step 24, 66.1 fF
-Xub1_25 b1p b1n t25 vss resonator1_unit side=5.68 wsw=0.47 $ step 25, 67.4 fF
-Xub1_26 b1p b1n t26 vss resonator1_unit side=5.74 wsw=0.48 $ step 26, 68.7 fF
-Xub1_27 b1p b1n t27 vss resonator1_unit side=5.79 wsw=0.49 $ step 27, 70.0 fF
-Xub1_28 b1p b1n t28 vss resonator1_unit side=5.85 wsw=0.50 $ step 28, 71.3 fF
-Xub1_29 b1p b1n t29 vss resonator1_unit side=5.90 wsw=0.51 $ step 29, 72.7 fF
-Xub1_30 b1p b1n t30 vss resonator1_unit side=5.96 wsw=0.52 $ step 30, 74.0 fF
-Xub1_31 b1p b1n t31 vss resonator1_unit side=6.02 wsw=0.53 $ step 31, 75.4 fF
+Xub1_1 b1p b1n t1 vss resonator1_unit side=4.94 wsw=0.42 $ step 1, 51.5 fF
+Xub1_2 b1p b1n t2 vss resonator1_unit side=5.00 wsw=0.42 $ step 2, 52.4 fF
+Xub1_3 b1p b1n t3 vss resonator1_unit side=5.04 wsw=0.42 $ step 3, 53.4 fF
+Xub1_4 b1p b1n t4 vss resonator1_unit side=5.08 wsw=0.42 $ step 4, 54.5 fF
+Xub1_5 b1p b1n t5 vss resonator1_unit side=5.14 wsw=0.42 $ step 5, 55.4 fF
+Xub1_6 b1p b1n t6 vss resonator1_unit side=5.18 wsw=0.42 $ step 6, 56.5 fF
+Xub1_7 b1p b1n t7 vss resonator1_unit side=5.24 wsw=0.42 $ step 7, 57.6 fF
+Xub1_8 b1p b1n t8 vss resonator1_unit side=5.29 wsw=0.42 $ step 8, 58.7 fF
+Xub1_9 b1p b1n t9 vss resonator1_unit side=5.33 wsw=0.42 $ step 9, 59.9 fF
+Xub1_10 b1p b1n t10 vss resonator1_unit side=5.39 wsw=0.43 $ step 10, 61.0 fF
+Xub1_11 b1p b1n t11 vss resonator1_unit side=5.44 wsw=0.44 $ step 11, 62.2 fF
+Xub1_12 b1p b1n t12 vss resonator1_unit side=5.49 wsw=0.44 $ step 12, 63.4 fF
+Xub1_13 b1p b1n t13 vss resonator1_unit side=5.54 wsw=0.45 $ step 13, 64.6 fF
+Xub1_14 b1p b1n t14 vss resonator1_unit side=5.60 wsw=0.46 $ step 14, 65.8 fF
+Xub1_15 b1p b1n t15 vss resonator1_unit side=5.65 wsw=0.47 $ step 15, 67.0 fF
+Xub1_16 b1p b1n t16 vss resonator1_unit side=5.71 wsw=0.48 $ step 16, 68.3 fF
+Xub1_17 b1p b1n t17 vss resonator1_unit side=5.76 wsw=0.49 $ step 17, 69.6 fF
+Xub1_18 b1p b1n t18 vss resonator1_unit side=5.82 wsw=0.50 $ step 18, 70.9 fF
+Xub1_19 b1p b1n t19 vss resonator1_unit side=5.87 wsw=0.51 $ step 19, 72.2 fF
+Xub1_20 b1p b1n t20 vss resonator1_unit side=5.93 wsw=0.51 $ step 20, 73.6 fF
+Xub1_21 b1p b1n t21 vss resonator1_unit side=5.99 wsw=0.53 $ step 21, 75.0 fF
+Xub1_22 b1p b1n t22 vss resonator1_unit side=6.05 wsw=0.54 $ step 22, 76.4 fF
+Xub1_23 b1p b1n t23 vss resonator1_unit side=6.10 wsw=0.55 $ step 23, 77.9 fF
+Xub1_24 b1p b1n t24 vss resonator1_unit side=6.17 wsw=0.56 $ step 24, 79.3 fF
+Xub1_25 b1p b1n t25 vss resonator1_unit side=6.22 wsw=0.57 $ step 25, 80.9 fF
+Xub1_26 b1p b1n t26 vss resonator1_unit side=6.29 wsw=0.58 $ step 26, 82.4 fF
+Xub1_27 b1p b1n t27 vss resonator1_unit side=6.34 wsw=0.59 $ step 27, 84.0 fF
+Xub1_28 b1p b1n t28 vss resonator1_unit side=6.41 wsw=0.60 $ step 28, 85.6 fF
+Xub1_29 b1p b1n t29 vss resonator1_unit side=6.46 wsw=0.61 $ step 29, 87.2 fF
+Xub1_30 b1p b1n t30 vss resonator1_unit side=6.53 wsw=0.62 $ step 30, 88.8 fF
+Xub1_31 b1p b1n t31 vss resonator1_unit side=6.59 wsw=0.63 $ step 31, 90.5 fF
 
 * integrating capacitors
 XCa a1p a1n sky130_fd_pr__cap_mim_m3_1 w=45.17 l=45.17 $ 4.11 pF floating, 13.6 pF per side at code 0 with the grounded pair
@@ -161,6 +163,6 @@ XCgap a1p vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin 
 XCgan a1n vss sky130_fd_pr__cap_mim_m3_1 w=49.93 l=49.93 $ 5 pF, a1 loop margin at code 0
 * The b1 share leaves room for the drawn b1 wiring and the narrower drawn fingers, so the
 * extracted block trims at codes 6, 17 and 30 (ss, tt, ff). The schematic alone trims four codes higher.
-XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ 0.66 pF, with the l=5 gates and 0.25 pF of drawn wiring about 1.8 pF per side at code 0
-XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=18.10 l=18.10 $ matches Cgbp
+XCgbp b1p vss sky130_fd_pr__cap_mim_m3_1 w=20.90 l=20.90 $ 0.89 pF, with the l=5 gates and 0.25 pF of drawn wiring about 2.2 pF per side at code 0
+XCgbn b1n vss sky130_fd_pr__cap_mim_m3_1 w=20.90 l=20.90 $ matches Cgbp
 .ends resonator1

@@ -29,7 +29,7 @@ def test_dummies_sit_on_the_supply_at_the_neighbour_size():
     devices = script.read_devices()
     fingers = script.row_fingers("D Mlda*4 D", devices, "vdd")
     assert fingers[0][:3] == ("vdd", "vdd", "vdd")
-    assert fingers[0][3] == pytest.approx(3.5) and fingers[-1][4] == pytest.approx(2)
+    assert fingers[0][3] == pytest.approx(16.8 / 4) and fingers[-1][4] == pytest.approx(2)
 
 
 def test_ladder_fills_from_the_centre_out():

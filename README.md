@@ -27,31 +27,31 @@ The loop is designed by impulse invariance. One NRZ bit pulse, retimed half a cl
 
 ## Results
 
-The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. They are from the release run, a whole `signoff run signoff/midnotch.toml` of this release's netlists (2026-12-21), and `signoff run signoff/resonator1.toml` for the drawn block. Noise is an ngspice `.noise` estimate with the loop open.
+The figures below come from the transistor schematics, with resonator1 simulated from its extracted layout in every bench of `signoff/midnotch.toml`. They are from the release run, a whole `signoff run signoff/midnotch.toml` of this release's netlists (2026-12-22), and `signoff run signoff/resonator1.toml` for the drawn block. Noise is an ngspice `.noise` estimate with the loop open.
 
 | Row | Limit | Typical (tt, 27 C, 1.8 V) | Worst corner | Status |
 |---|---|---|---|---|
-| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.137 dB | | met |
-| tone_corners | 1.0 dB max | 0.137 dB | 0.554 dB (ff, 85 C, 1.98 V) | met |
-| swing_typical, largest state | 0.6 V max | 0.486 V | | met |
-| swing_corners | 0.6 V max | 0.486 V | 0.568 V (ss, -40 C, 1.62 V) | met |
-| tone_hot_low_supply (own row), 85 C, 1.62 V, 27 C codes, tone starting at 0, 90, 180 and 270 deg | 1.0 dB max | | 0.568 dB (tt, 90 deg), ss 0.190 dB, ff 0.217 dB | met |
-| swing_hot_low_supply (own row), same runs | 0.6 V max | | 0.614 V (ff, 0 deg), tt 0.577 V, ss 0.486 V | pending |
-| power | 1.0 mW max | 0.871 mW | | met |
-| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 321.2 (27 C), 343.8 (85 C) | 517.2 (ss, -40 C run) | pending |
-| pulse_response, coefficients with each resonator at fs/4 and no loss | 1.0% max | 0.411% | typical only | met |
-| pulse_response_mismatch (own row), coefficients with each resonator at fs/4 and no loss | 1.0% max, 8 seeds | 0.184 to 0.695% | 0.695% (sample 6) | met |
-| trim_resonator1, centre over T and V | 1.5% max | 1.04% at 27 C, 1.8 V | 11.63% (ss, -40 C, 1.62 V) | pending |
+| tone_typical, -6 dBFS tone error | 1.0 dB max | 0.246 dB | | met |
+| tone_corners | 1.0 dB max | 0.246 dB | 0.809 dB (ss, -40 C, 1.62 V) | met |
+| swing_typical, largest state | 0.6 V max | 0.432 V | | met |
+| swing_corners | 0.6 V max | 0.432 V | 0.501 V (ss, -40 C, 1.62 V) | met |
+| tone_hot_low_supply (own row), 85 C, 1.62 V, 27 C codes, tone starting at 0, 90, 180 and 270 deg | 1.0 dB max | | 0.324 dB (ss, 270 deg), tt 0.169 dB, ff 0.229 dB | met |
+| swing_hot_low_supply (own row), same runs | 0.6 V max | | 0.504 V (ff, 90 deg), tt 0.477 V, ss 0.449 V | met |
+| power | 1.0 mW max | 0.909 mW | | met |
+| noise, input-referred at 2.5 MHz | 60 nV/rtHz max | 314.0 (27 C), 340.2 (85 C) | 478.4 (ss, -40 C run) | pending |
+| pulse_response, coefficients with each resonator at fs/4 and no loss | 1.0% max | 0.405% | typical only | met |
+| pulse_response_mismatch (own row), coefficients with each resonator at fs/4 and no loss | 1.0% max, 8 seeds | 0.207 to 0.665% | 0.665% (sample 8) | met |
+| trim_resonator1, centre over T and V | 1.5% max | 1.04% at 27 C, 1.8 V | 11.36% (ss, -40 C, 1.62 V) | pending |
 | trim_resonator2 | 1.5% max | 1.10% at 27 C, 1.8 V | 15.57% (ff, 85 C, 1.62 V) | pending |
-| q_resonator1, signed, extracted | 25 min | +113.6 (code 17) | +69.1 (ff, code 30) | met |
-| q_resonator1_ends (own row), bit held, at -40 and 85 C, 1.62 and 1.98 V | 25 min | | +29.9 (ff, 85 C, 1.62 V) | met |
-| q_resonator1_centred (own row), states centred, same points | 25 min | | +31.7 (ff, 85 C, 1.62 V) | met |
-| q_resonator1_mismatch (own row) | positive, 8 seeds | 103.4 to 124.8 | | met |
-| q_resonator2, signed | 25 min | +101.8 (code 16) | +77.8 (ff, code 30) | met |
+| q_resonator1, signed, extracted | 25 min | +97.2 (code 17) | +62.3 (ff, code 30) | met |
+| q_resonator1_ends (own row), bit held, at -40 and 85 C, 1.62 and 1.98 V | 25 min | | +29.5 (ff, 85 C, 1.62 V) | met |
+| q_resonator1_centred (own row), states centred, same points | 25 min | | +30.6 (ff, 85 C, 1.62 V) | met |
+| q_resonator1_mismatch (own row) | positive, 8 seeds | 91.9 to 108.8 | | met |
+| q_resonator2, signed | 25 min | +101.7 (code 16) | +77.7 (ff, code 30) | met |
 | q_resonator2_ends (own row), bit held, same points | 25 min | | +47.2 (ff, 85 C, 1.62 V) | met |
 | q_resonator2_centred (own row), states centred, same points | 25 min | | +56.4 (ss, 85 C, 1.98 V) | met |
-| q_resonator2_mismatch (own row) | positive, 8 seeds | 82.0 to 112.9 | | met |
-| stability, phase margin | 45 deg min | 52.8 deg | 51.3 deg (ff, resonator1's a1 loop at code 0) | met |
+| q_resonator2_mismatch (own row) | positive, 8 seeds | 82.7 to 113.7 | | met |
+| stability, phase margin | 45 deg min | 54.5 deg | 53.3 deg (ff, resonator1's a1 loop at code 0) | met |
 | startup_time, DAC cells included | 20 us max | 7.87 us | 9.51 us (ss, dac1, 10 us ramp) | met |
 | startup_state | 0.98 to 1.02 | 0.99994 | 0.99994 | met |
 | sndr_peak, sndr_mismatch, msa, agreement, im3 | | | | model not built; sndr_peak is expected to fail at the ss and ff ends until the drift at a held code is mended, since it moves both notches out of the 100 kHz band there |
@@ -59,7 +59,7 @@ The figures below come from the transistor schematics, with resonator1 simulated
 
 The tone rows read samples 64 to 319 of the bitstream with a Hann-weighted correlation normalised by the window's sum (`model/demod.py`), with the tone starting at the first clock (at 90 and 270 deg the source holds its start value until then; integration notes, Tone at 85 C and 1.62 V); a plain correlation of the same 256 samples reads a few tenths of a dB differently, in either direction. The pulse-response rows judge the loop solver's five coefficients alone; the trimmed loop's centre and Q are judged by the trim and Q rows.
 
-The two rows at 85 C and 1.62 V are from `signoff sim` runs of the modulator bench on this release's netlists (integration notes, Tone at 85 C and 1.62 V). The centre of both resonators still moves at a held code. resonator1 moves 5.9% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). resonator2 moves with the supply for the same reason and also with temperature, most at ff, where its pairs leave saturation at 85 C (resonator notes, Drift of resonator2). Q is judged at the trim rows' supply and temperature ends as well, once with the bit held as the clock leaves it and once with each DAC's held current balanced, where the running loop holds the states on average. resonator1's Q is lowest at ff, 85 C, 1.62 V, where the supply leaves gm_input's fold cascodes and the b1 loads the least room. The six crossed corners of `make crossed` were last run on commit 8a08217, which predates the present circuit; they are recorded in doc/notes/crossed_corners.md and the integration notes, and their rerun is listed in `signoff/pending`.
+The two rows at 85 C and 1.62 V run the modulator bench there for each process with the 27 C codes (integration notes, Tone at 85 C and 1.62 V). b1 swings 1/1.2 as far as the plain state scaling would have it, which keeps every state inside 0.6 V at that end (resonator notes, b1's swing at ff, 85 C and 1.62 V). The centre of both resonators still moves at a held code. resonator1 moves 6.1% between 1.62 and 1.98 V at tt and -40 C, because its pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of current (resonator notes, Supply sensitivity of resonator1). resonator2 moves with the supply for the same reason and also with temperature, most at ff, where its pairs leave saturation at 85 C (resonator notes, Drift of resonator2). Q is judged at the trim rows' supply and temperature ends as well, once with the bit held as the clock leaves it and once with each DAC's held current balanced, where the running loop holds the states on average. resonator1's Q is lowest at ff, 85 C, 1.62 V, where the supply leaves gm_input's fold cascodes and the b1 loads the least room. The six crossed corners of `make crossed` were last run on commit 8a08217, which predates the present circuit; they are recorded in doc/notes/crossed_corners.md and the integration notes, and their rerun is listed in `signoff/pending`.
 
 resonator1 is drawn (doc/notes/layout.md). Its layout is clean in KLayout's and Magic's rules and matches its schematic, which carries the layout's finger counts. b1's fixed capacitors leave room for the drawn wiring, so the extracted block trims at codes 6, 17 and 30 (ss, tt, ff), and the modulator's configuration simulates the extracted netlist.
 

@@ -111,7 +111,7 @@ On the circuit of this release's CI run (f9f9f4f, with the reworked resonators a
 
 ## Crossed corners
 
-`make crossed` ran every block's short bench at six crossed corners on commit 8a08217 (2026-12-20), and its table is in the crossed-corner notes: 8 of 36 runs met their rows. These figures predate the present circuit: the extracted resonator1, the loop retune, the DAC filter's bypass and the Q repair came later, and only the start-up bench has been run at the crossed corners since. The third column names the `signoff/pending` row that holds each miss.
+`make crossed` ran every block's short bench at six crossed corners on commit 8a08217 (2026-12-20), and its table is in the crossed-corner notes: 8 of 36 runs met their rows. These figures predate the present circuit: the extracted resonator1, the loop retune, the DAC filter's bypass, the Q repair and b1's rescale came later, and only the start-up bench has been run at the crossed corners since. The third column names the `signoff/pending` row that holds each miss.
 
 | Bench | What missed at the crossed corners (8a08217) | Row in signoff/pending |
 |---|---|---|
@@ -135,16 +135,18 @@ The modulator bench on the release netlists (resonator1 extracted, 2026-12-20) r
 
 After the Q repair at 85 C and 1.62 V (gm_input's headroom, the class-AB stage at l = 5, wider b1 loads; resonator and gm_input notes) the release run read a tone error of 0.137, 0.331 and 0.554 dB and a largest state of 0.486, 0.568 and 0.539 V at tt, ss and ff, with the codes 17 and 16, 6 and 2, 30 and 30, and 0.871 mW at tt (`signoff run signoff/midnotch.toml`, 2026-12-21). Every swing is inside the 0.6 V row again. The loop bench read a pulse error of 0.411% at tt without a retune.
 
+With b1's scaling 1.2 times larger (resonator notes, b1's swing at ff, 85 C and 1.62 V) the release run read a tone error of 0.246, 0.809 and 0.408 dB and a largest state of 0.432, 0.501 and 0.464 V at tt, ss and ff, with the same codes, and 0.909 mW at tt (`signoff run signoff/midnotch.toml`, 2026-12-22). The loop bench read a pulse error of 0.405% at tt and a dac2 ratio error of -0.3%, so b1's charge reaches a1 as the solver assumes. The ss tone error rose from 0.331 to 0.809 dB. One run a corner cannot separate a change of the circuit from the draw of the bit sequence (Comparing settings, above), and no ensemble was run for it.
+
 ## Tone at 85 C and 1.62 V
 
 The specification's tone rows run at the three sign-off corners, where ff sits at 1.98 V, with the tone starting at phase 0 on the first clock. An IF has no start phase that a user can choose, and at 85 C and 1.62 V the held 27 C codes leave both resonators below fs/4. Two own rows cover that end. tone_hot_low_supply and swing_hot_low_supply run the modulator bench at 85 C and 1.62 V for each process, with the codes of the 27 C, 1.8 V search, and the tone starting at the first clock at 0, 90, 180 and 270 degrees (the run's `phase_deg`). ngspice's sine source holds its value at the start phase until its delay, so at 90 and 270 degrees each input side sits 0.125 V above or below the common mode from time zero until the first clock, while the idle reset holds the bit; at 0 and 180 degrees it starts from zero. The tone is read from samples 64 to 319 with a Hann-weighted correlation normalised by the window's sum (`model/demod.py`), as in every tone row. A plain correlation of the same 256 samples reads a few tenths of a dB differently in either direction: its tone error differs from the Hann one by -0.26 to +0.30 dB (its amplitude by -0.40 to +0.20 dB) over the 15 modulator runs of the CI run of commit e72bef6 (2026-12-21; its bitstreams re-read in a scratch script, not committed).
 
-The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). On that circuit the resonator1 bench read a Q of 13.5 at that point with the bit held (run with commit e5119f4, which added the Q rows at the ends). With the Q repair in place the same modulator bench reads:
+The circuit before the Q repair (commit abcb5cc) missed the tone row there at ff. With codes 29 and 31 it read 0.614, 1.249, 1.321 and 0.485 dB at the four phases (modulator bench, ff, 85 C, 1.62 V, resonator1 extracted, 2026-12-21). On that circuit the resonator1 bench read a Q of 13.5 at that point with the bit held (run with commit e5119f4, which added the Q rows at the ends). With the Q repair the swing row then missed at ff (0.614 V on b1 at 0 degrees), which b1's rescale mended (resonator notes, b1's swing at ff, 85 C and 1.62 V). The release run now reads:
 
 | Process | Codes | Tone error at 0, 90, 180, 270 deg (dB) | Largest state (V) |
 |---|---|---|---|
-| tt | 17, 16 | 0.062, 0.568, 0.249, 0.363 | 0.559, 0.577, 0.515, 0.567 |
-| ss | 6, 2 | 0.153, 0.147, 0.160, 0.190 | 0.431, 0.486, 0.443, 0.473 |
-| ff | 30, 30 | 0.215, 0.217, 0.093, 0.162 | 0.614, 0.495, 0.526, 0.496 |
+| tt | 17, 16 | 0.104, 0.028, 0.169, 0.136 | 0.463, 0.421, 0.439, 0.477 |
+| ss | 6, 2 | 0.106, 0.132, 0.105, 0.324 | 0.449, 0.424, 0.410, 0.408 |
+| ff | 30, 30 | 0.123, 0.112, 0.229, 0.131 | 0.464, 0.504, 0.472, 0.467 |
 
-These are `signoff sim signoff/midnotch.toml modulator --corner C --at temp=85 --at vdd=1.62 --at phase_deg=0,90,180,270` on the netlists of commit 3438bfa (resonator1 extracted, 2026-12-21). The tone row holds at every process and phase. The largest state at ff with the tone starting at 0 degrees is 0.614 V, over the 0.6 V row, so swing_hot_low_supply is listed. At this point the resonator benches put resonator1 6.7% and resonator2 14.5% below fs/4 at the held codes (release run), which is the drift that the trim rows list. Whether the drift or an overload episode of one run sets the 0.614 V has not been run apart.
+These are the rows tone_hot_low_supply and swing_hot_low_supply of `signoff run signoff/midnotch.toml` on this release's netlists (resonator1 extracted, 2026-12-22). Both rows hold at every process and phase. At ff the four states peak within 0.07 V of each other in every run (0.431 to 0.504 V; per-state peaks read from the runs' waveforms with a scratch script), so no single state carries the largest value there now.

@@ -1,6 +1,6 @@
 # resonator1 layout
 
-resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 253 by 380 um, most of it capacitor.
+resonator1 is drawn by `layout/resonator1.py`, a KLayout Python script that draws every transistor, tap ring and MIM capacitor from the SKY130 drawing layers and writes `build/gds/resonator1.gds` (`make layout`, about 3 s). The GDS is never committed. `make layout-picture` also writes the picture below. The block measures 260 by 381 um, most of it capacitor.
 
 ![resonator1 layout](../resonator1_layout.png)
 
@@ -40,8 +40,8 @@ A row pattern names each device's fingers (`Mabp*2` takes two), `D` is a dummy f
 
 | Group | Pattern |
 |---|---|
-| b1-to-a1 class-AB pair (Mabp, Mabn, 2.5 um fingers) | replica, A B B A A B B A, replica, dummies at both ends |
-| a1 loads (Mlap, Mlan, 3.5 um fingers) | load diode, A B B A A B B A, load diode, dummies |
+| b1-to-a1 class-AB pair (Mabp, Mabn, 3 um fingers) | replica, A B B A A B B A, replica, dummies at both ends |
+| a1 loads (Mlap, Mlan, 4.2 um fingers) | load diode, A B B A A B B A, load diode, dummies |
 | b1 loads (Mlbp, Mlbn, 3.375 um fingers) | load diode, A B B A, load diode, dummies |
 | a1-to-b1 pair (Mbap, Mban, 0.83 um fingers) | A B B A on one diffusion sharing the sources, dummies at both ends, replicas beside |
 | common-mode sense pairs | A B B A for each of the four pairs |
@@ -58,29 +58,29 @@ The thermometer code fills the ladder slots from the middle of the two columns o
 
 ## Results
 
-`signoff run signoff/resonator1.toml` (2026-12-21, on the netlists and layout tables of this release; DRC, LVS, extraction and the layout fault in one run, the Q row in a second run with `--only spec`) passed every check. The rest of the modulator is the bench's fixture and stays schematic.
+`signoff run signoff/resonator1.toml` (2026-12-22, on the netlists and layout tables of this release; DRC, LVS, extraction, the layout fault and the Q row in one run) passed every check. The rest of the modulator is the bench's fixture and stays schematic.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and netgen | match |
-| Extracted wiring | 2731 fF in all, area 96277 um2 |
+| Extracted wiring | 2806 fF in all, area 98959 um2 |
 | Layout fault (ladder_gate_open) | caught by lvs |
 
 | Net | Wiring (fF) | To vss | Largest other |
 |---|---|---|---|
-| a1p | 411 | 214 | a1n 71 |
-| a1n | 396 | 214 | a1p 71 |
-| b1p | 277 | 161 | b1n 44 |
-| b1n | 228 | 122 | b1p 44 |
+| a1p | 412 | 215 | a1n 71 |
+| a1n | 397 | 215 | a1p 71 |
+| b1p | 287 | 180 | b1n 31 |
+| b1n | 246 | 149 | b1p 31 |
 
 Q and trim code of the extracted block from the same run (resonator1 bench, code chosen at 27 C and 1.8 V, figures at the corner's own temperature and supply):
 
 | Corner | Code | Q, bit held | Q, states centred | Centre error (%) |
 |---|---|---|---|---|
-| tt, 27 C, 1.8 V | 17 | +113.6 | +118.5 | 1.04 |
-| ss, -40 C, 1.62 V, res and cap high | 6 | +170.2 | +232.2 | 11.63 |
-| ff, 85 C, 1.98 V, res and cap low | 30 | +69.1 | +68.9 | 4.35 |
+| tt, 27 C, 1.8 V | 17 | +97.2 | +100.1 | 1.04 |
+| ss, -40 C, 1.62 V, res and cap high | 6 | +136.1 | +177.2 | 11.36 |
+| ff, 85 C, 1.98 V, res and cap low | 30 | +62.3 | +62.7 | 4.52 |
 
 The Q row (at least 25) is met at every corner. The Q rows at the supply and temperature ends and the centre errors belong to the modulator's configuration (resonator notes). signoff/midnotch.toml gives resonator1 its layout, so every bench there simulates this extracted netlist. The top level keeps 50 fF on each a1 net and 10 fF on each b1 net for the wiring between the blocks.
 
@@ -110,5 +110,5 @@ The Q row (at least 25) is met at every corner. The Q rows at the supply and tem
 
 The schematic's own Q changes sign between codes 7 and 15, so its net phase at the centre (1/Q) is within about 0.4% of zero, while three of the four groups move 1/Q by 1.0% to 1.6%. The common-mode devices also lower the centre by 3.4%. None of this can be taken out in the layout, since a matched pair needs at least two fingers each. The schematic needs its devices sized as the fingers that are drawn (a row of `DEVICES` gives them), room for about 0.3 pF of wiring on each state node in its ladder range, and a phase budget that holds Q positive against both.
 
-The fix was to size b1's fixed capacitors for the drawn block. Cgbp and Cgbn went from 1.22 to 0.55 pF (0.66 pF since the class-AB stage went to l = 5, resonator notes), the difference being the b1 wiring and the lower gm of the drawn fingers, so the extracted block trimmed at codes 6, 16 and 29 at ss, tt and ff (6, 17 and 30 with the present class-AB stage). The tt code is the one the loop was designed at, so a1 carries the capacitance that dac1's coefficient assumes, and the loop was retuned for the new b1 (dac2 0.178 to 0.158 uA, dac3 2.75 to 2.625 uA, dac4 0.0435 to 0.0416 uA, direct path 7.1 to 7.0 kohm, design/retune_loop.py on a loop bench run at tt with the extracted block, which read a pulse error of 0.75% before the retune). A one-finger device of the schematic and the same width drawn as fingers differ in the models (a scratch check in the resonator notes, Supply sensitivity of resonator1), so the schematic now carries the layout's finger counts, and it trims four codes higher than the drawn block (21 against 17 at tt, resonator1 bench of signoff/resonator1.toml with `--schematic`, 2026-12-21), the share of the drawn wiring.
+The fix was to size b1's fixed capacitors for the drawn block. Cgbp and Cgbn went from 1.22 to 0.55 pF (0.66 pF since the class-AB stage went to l = 5, and 0.89 pF since b1's scaling grew 1.2 times; resonator notes), the difference being the b1 wiring and the lower gm of the drawn fingers, so the extracted block trimmed at codes 6, 16 and 29 at ss, tt and ff (6, 17 and 30 with the present class-AB stage). The tt code is the one the loop was designed at, so a1 carries the capacitance that dac1's coefficient assumes, and the loop was retuned for the new b1 (dac2 0.178 to 0.158 uA, dac3 2.75 to 2.625 uA, dac4 0.0435 to 0.0416 uA, direct path 7.1 to 7.0 kohm, design/retune_loop.py on a loop bench run at tt with the extracted block, which read a pulse error of 0.75% before the retune). A one-finger device of the schematic and the same width drawn as fingers differ in the models (a scratch check in the resonator notes, Supply sensitivity of resonator1), so the schematic now carries the layout's finger counts, and it trims four codes higher than the drawn block (21 against 17 at tt, resonator1 bench of signoff/resonator1.toml with `--schematic`, 2026-12-21), the share of the drawn wiring.
 

@@ -54,6 +54,8 @@ The extracted resonator1 with its smaller b1 capacitors (layout notes, Q flips a
 
 The Q repair at 85 C and 1.62 V (resonator notes) raised the figures again, to 343.8 nV/rtHz at tt (85 C run), 517.2 at ss (-40 C run) and 313.0 at ff (release run of 2026-12-21, `signoff run signoff/midnotch.toml`), 2.5% to 4.7% above the runs before it. gm_input alone went from 67 to 72 nV/rtHz at tt with its smaller fold degeneration (gm_input notes), and the b1 loads are 1.5 times wider at the same current. No per-device table was run to split the rest.
 
+b1's rescale (resonator notes, b1's swing at ff, 85 C and 1.62 V) left b1's own noise where it was, since b1's noise reaches the input as its current times w0 Ca over the a1-to-b1 and input transconductances, and neither moved. The release run read 340.2 nV/rtHz at tt (85 C run; 314.0 at 27 C), 478.4 at ss (-40 C run) and 311.8 at ff (noise bench, .noise estimate, `signoff run signoff/midnotch.toml`, 2026-12-22). No per-device table was run to say why ss fell by 7.5%.
+
 ## Per-device table
 
 <!-- noise-table: begin -->

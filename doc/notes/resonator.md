@@ -37,9 +37,9 @@ The loss spreads far more over the corners than the lag. It is least at ss, -40 
 | ff, 85 C, 1.62 V (30) | 3.32% | 1.16% | 1.17% | 3.32% | 30 | 3.12% | 32 |
 | ff, 85 C, 1.98 V (30) | 2.05% | 0.56% | 1.23% | 1.38% | 71 | 1.37% | 71 |
 
-The figures are from the budget deck on the extracted resonator1 of the release netlists, with the 27 C codes that the resonator1 bench chose for each process (2026-12-21). The loss and lag columns are those with the bit held. 1/Q stays between 0.20% and 1.6% away from ff at 85 C and 1.62 V, where it reaches 3.3% (Q 30). The smallest margin is ss at -40 C and 1.62 V with the states centred, 0.20%, and the held bit adds loss there (0.41%), because the class-AB devices then run at unequal currents.
+The figures are from the budget deck on the extracted resonator1 of the netlists before b1's rescale (Failures met, b1's swing at ff, 85 C and 1.62 V), with the 27 C codes that the resonator1 bench chose for each process (2026-12-21); the deck was not rerun after it. The rescale moved the bench's Q at tt from 113.6 to 97.2 (1/Q from 0.88% to 1.03%) and at ff, 85 C, 1.62 V from 29.9 to 29.5 with the bit held (release run, 2026-12-22). The loss and lag columns are those with the bit held. 1/Q stays between 0.20% and 1.6% away from ff at 85 C and 1.62 V, where it reaches 3.3% (Q 30). The smallest margin is ss at -40 C and 1.62 V with the states centred, 0.20%, and the held bit adds loss there (0.41%), because the class-AB devices then run at unequal currents.
 
-Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator1 bench reads Q = 113.6 (code 17) without mismatch and 103.4 to 124.8 (codes 13 to 18) over the eight samples (`signoff run signoff/midnotch.toml`, 2026-12-21).
+Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator1 bench reads Q = 97.2 (code 17) without mismatch and 91.9 to 108.8 (codes 11 to 19) over the eight samples (`signoff run signoff/midnotch.toml`, 2026-12-22).
 
 Note that the resonator bench reads Q from the phase slope over five points 0.15% apart, which cannot resolve a pole narrower than about 0.3%. The old circuit read +290 at tt, 27 C, while the pole from the matrix had Q near 1900 (1/Q = 0.05%). Figures above about 200 are therefore lower bounds, and only the budget shows how close to zero the net phase sits.
 
@@ -73,7 +73,9 @@ With the path gone the loss was left over, and 1/Q came out near 1.45% (Q 65) at
 
 A shorter stage was tried first. At l = 4 the cold margin grew to 0.35%, but the resonator then drifted 1.4 points further at ss, -40 C, 1.62 V at a fixed code (-11.3% against -9.8% in the budget deck, on the extracted resonator1 with the sizes entered by hand), which would have made trim_resonator1 worse by more than a tenth, so l = 5 was kept. With l = 5 the resonator1 bench reads trim_resonator1 at 11.63% against 11.19% before, and gm_input's wider units and the wider b1 loads raised the noise bench's figure by 2.5% to 4.7% at the three corners (343.8, 517.2 and 313.0 nV/rtHz).
 
-**Pulse response at tt after the Q change.** With this resonator1 the loop bench at tt read a pulse error of 1.057% against the 1.0% limit, where the previous resonator1 read 0.375% in the same bench on the same day. The bench's measured a1 capacitance fell from 18.74 pF to 18.15 pF (Ca lost 0.3 pF to keep the ss code off the end of the ladder) and gc rose from 8.50 uS to 8.74 uS, so the dac2, dac3 and direct-path ratio errors all moved by about -6%. Ca stayed at 4.11 pF; the loop was retuned afterwards (integration notes, Loop retune after the resonator and comparator changes), and the release run reads 0.411% at tt.
+**Pulse response at tt after the Q change.** With this resonator1 the loop bench at tt read a pulse error of 1.057% against the 1.0% limit, where the previous resonator1 read 0.375% in the same bench on the same day. The bench's measured a1 capacitance fell from 18.74 pF to 18.15 pF (Ca lost 0.3 pF to keep the ss code off the end of the ladder) and gc rose from 8.50 uS to 8.74 uS, so the dac2, dac3 and direct-path ratio errors all moved by about -6%. Ca stayed at 4.11 pF; the loop was retuned afterwards (integration notes, Loop retune after the resonator and comparator changes), and the release run of 2026-12-22 reads 0.405% at tt.
+
+**b1's swing at ff, 85 C and 1.62 V.** With the 27 C codes held there (30 and 30), the trim rows' drift moves resonator1 6.7% and resonator2 14.5% below their 27 C centres (resonator benches, release run of 2026-12-21), so both notches sit below the tone. The tone run starting at 0 degrees read a largest state of 0.614 V on b1, over the 0.6 V row, with a1 at 0.500 V, a2 at 0.546 V and b2 at 0.535 V in the same run (modulator bench, `signoff sim` at ff, 85 C, 1.62 V, netlists of 7a666d6, 2026-12-22). Before the Q repair resonator1's Q there was 13.5 (ff at 85 C and 1.62 V, above); near 30 it damps the states less. In a scratch copy of `model/ideal_loop.py` (not committed) with resonator1 6.3% and resonator2 13.9% low at Q 32 and 47, the largest value of each state over twelve start phases rose by 18% to 33% against the ideal loop, b1's by 25%. The fix gives b1 room without touching the loop. The b1-to-a1 stage (Mabp, Mabn, their replicas and the a1 loads) is 1.2 times wider at the same current density, so its gm and current are 1.2 times larger, and b1's capacitance (Cgbp, Cgbn and every b1 ladder unit) is 1.2 times larger. f0 and every loop coefficient are unchanged (dac2's charge reaches a1 through the larger gm, so dac2 stays at 0.158 uA), and b1 swings 1/1.2 as far. The wider stage adds loss on a1: Q at tt fell from 113.6 to 97.2 and at this point from 29.9 to 29.5, and the power at tt rose from 0.871 to 0.909 mW. The listed misses moved little: trim_resonator1 from 11.63% to 11.36% at its worst point and from 7.64% to 7.79% here, noise from 517.2 to 478.4 nV/rtHz at ss. The same point now reads a largest state of 0.464 to 0.504 V over the four phases, and 0.408 to 0.504 V over the three processes (release run, 2026-12-22).
 
 ## Temperature drift
 
@@ -85,17 +87,17 @@ The steeper law widens the process span. resonator1 now sits at codes 4, 15 and 
 
 ## Supply sensitivity of resonator1, extracted
 
-With the extracted block at its 27 C code, the resonator1 bench reads these centre moves at tt (`signoff run signoff/midnotch.toml`, extracted, code 17, 2026-12-21):
+With the extracted block at its 27 C code, the resonator1 bench reads these centre moves at tt (`signoff run signoff/midnotch.toml`, extracted, code 17, 2026-12-22):
 
 | Point | Centre move (%) | Q, bit held | Q, states centred |
 |---|---|---|---|
-| 27 C, 1.8 V | 0 | 113.6 | 118.5 |
-| -40 C, 1.62 V | -7.53 | 132.7 | 163.5 |
-| -40 C, 1.98 V | -1.60 | 127.1 | 128.5 |
-| 85 C, 1.62 V | -4.10 | 61.3 | 65.2 |
-| 85 C, 1.98 V | -0.83 | 102.6 | 103.1 |
+| 27 C, 1.8 V | 0 | 97.2 | 100.1 |
+| -40 C, 1.62 V | -7.25 | 111.5 | 133.2 |
+| -40 C, 1.98 V | -1.17 | 102.4 | 107.7 |
+| 85 C, 1.62 V | -4.32 | 57.2 | 59.7 |
+| 85 C, 1.98 V | -1.03 | 88.0 | 89.4 |
 
-At 1.98 V the two temperature ends sit within 1.6% of the 27 C centre, so the supply carries most of the error, 5.9% over the supply range at -40 C and 3.3% at 85 C. Operating points of the extracted block at ss, -40 C, with the bit held (scratch decks from the bench's own netlists, 2026-12-20) show where it comes from. From 1.62 to 1.98 V the a1 common mode rises by 12 mV while V(icg), its reference, moves by 1 mV. The a1-to-b1 pair has no tail, so its current follows its gate, and at gm/ID near 12 the 12 mV lift the pair current from 2.75 to 3.18 uA a side (+15.6%) and its gm by 8.5%. The b1 common mode rises by 10 mV as well, and the class-AB stage's mean gm follows it by 5.6%. Together they move f0 by about 7%. The a1 error has the cause recorded in the bias notes: the a1 loads gain 1.2 uA a side over the supply through their output conductance, and the common-mode loop corrects that with only about 110 uS a side.
+At 1.98 V the two temperature ends sit within 1.2% of the 27 C centre, so the supply carries most of the error, 6.1% over the supply range at -40 C and 3.3% at 85 C. Operating points of the extracted block at ss, -40 C, with the bit held (scratch decks from the bench's own netlists, 2026-12-20) show where it comes from. From 1.62 to 1.98 V the a1 common mode rises by 12 mV while V(icg), its reference, moves by 1 mV. The a1-to-b1 pair has no tail, so its current follows its gate, and at gm/ID near 12 the 12 mV lift the pair current from 2.75 to 3.18 uA a side (+15.6%) and its gm by 8.5%. The b1 common mode rises by 10 mV as well, and the class-AB stage's mean gm follows it by 5.6%. Together they move f0 by about 7%. The a1 error has the cause recorded in the bias notes: the a1 loads gain 1.2 uA a side over the supply through their output conductance, and the common-mode loop corrects that with only about 110 uS a side.
 
 The pseudo-differential pairs turn every millivolt of common-mode error into about 1.2% of pair current, so the 0.2% aim for the supply term asks for the a1 common mode to hold within about 0.3 mV. No loop of the present kind does that. The stage needs its current set by a tail, or loads whose current does not follow the supply, and both change the plan. That rework has not been started.
 
