@@ -37,7 +37,7 @@ The loss spreads far more over the corners than the lag. It is least at ss, -40 
 | ff, 85 C, 1.62 V (30) | 3.32% | 1.16% | 1.17% | 3.32% | 30 | 3.12% | 32 |
 | ff, 85 C, 1.98 V (30) | 2.05% | 0.56% | 1.23% | 1.38% | 71 | 1.37% | 71 |
 
-The figures are from the budget deck on the extracted resonator1 of the netlists before b1's rescale (Failures met, b1's swing at ff, 85 C and 1.62 V), with the 27 C codes that the resonator1 bench chose for each process (2026-12-21); the deck was not rerun after it. The rescale moved the bench's Q at tt from 113.6 to 97.2 (1/Q from 0.88% to 1.03%) and at ff, 85 C, 1.62 V from 29.9 to 29.5 with the bit held (release run, 2026-12-22). The loss and lag columns are those with the bit held. 1/Q stays between 0.20% and 1.6% away from ff at 85 C and 1.62 V, where it reaches 3.3% (Q 30). The smallest margin is ss at -40 C and 1.62 V with the states centred, 0.20%, and the held bit adds loss there (0.41%), because the class-AB devices then run at unequal currents.
+The figures are from the budget deck on the extracted resonator1 of the netlists before b1's rescale (Failures met, b1's swing at ff, 85 C and 1.62 V), with the 27 C codes that the resonator1 bench chose for each process (2026-12-21); the deck was not rerun after it. The loss and lag columns are those with the bit held. 1/Q stays between 0.20% and 1.6% away from ff at 85 C and 1.62 V, where it reaches 3.3% (Q 30). The smallest margin is ss at -40 C and 1.62 V with the states centred, 0.20%, and the held bit adds loss there (0.41%), because the class-AB devices then run at unequal currents.
 
 Mismatch moves the net phase little. At tt, 27 C, 1.8 V the resonator1 bench reads Q = 97.2 (code 17) without mismatch and 91.9 to 108.8 (codes 11 to 19) over the eight samples (`signoff run signoff/midnotch.toml`, 2026-12-22).
 
